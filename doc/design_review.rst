@@ -1,0 +1,212 @@
+Design review table
+===================
+
+This table holds the eleven findings of the Design review of the glomatch
+plan and the four cases of a second design review of the glomatch
+architecture. For each one you find the failing case, its severity, the fix
+or the reason for none, and the test or run that covers it.
+
+A finding is high when it gives a wrong search result or when a specification
+row is missed, including a miss that the measurement hides. It is medium when
+it wastes current that no row measures. Figures quoted from either review are
+the reviews' own estimates, not results of a run of this project. The second
+review simulated nothing.
+
+So far only the current mirror of release 1 is built. No part of the
+core block and none of its benches exist yet, so no run covers any finding
+below yet. Each finding stays on the pending list under the row named in the
+last column until its check passes.
+
+Findings
+--------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 32 10 24 22
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1, charge sharing at search start
+     - The source switches sat between the current sources and SP. Their drain
+       nodes charged to VDDML while idle and dumped that charge onto SP when EN
+       rose, so every word could trip at once, the k = 16 words and the dummy
+       included.
+     - high
+     - The switches MS are placed on the supply side of MB and SF, so no node
+       held at VDDML meets SP or ML (the glomatch architecture, section
+       Active-feedback MLSA).
+     - The search bench fails when SP of a k = 16 word or of the dummy rises
+       above 0.3 V in the first 200 ps, at tt and at ff, 1.32 V, 85 C. Not
+       built, so nothing covers it yet. Pending row
+       ``tcam:spec:wrong_matches``.
+   * - 2, VBIAS kick
+     - The same switch edge coupled the drains of all nine MB devices onto
+       VBIAS. By the review's estimate I_BIAS rose by about 30 % for several
+       nanoseconds.
+     - high
+     - MOS decoupling on VBIAS, VFB and VRES in the bias bank, sized to keep
+       the kick under 5 mV.
+     - The search bench fails when VBIAS moves by more than 5 mV. Not built, so
+       nothing covers it yet. Pending row ``tcam:spec:wrong_matches``.
+   * - 3, results decay after MLOFF
+     - Once MLOFF shut the sources, FB recovered and MLOFF fell, so a plain
+       buffer on SRCOFF turned every source back on and the results changed
+       before the controller sampled them.
+     - high
+     - A keeper on FB gated by MLSO and EN, and SRCOFF made a latch that MLOFF
+       sets and only EN low clears.
+     - The search bench holds EN high for 20 ns after MLOFF, samples MLSO twice
+       and requires one MLOFF edge per search. Not built, so nothing covers it
+       yet. Pending row ``tcam:spec:wrong_matches``.
+   * - 4, sense time over budget
+     - The first hand budget took the kit threshold as M1's decision level, but
+       FB falls in time only near SP = 0.5 V. The review's estimate of t_ml0 at
+       tt exceeded the specification's 1.5 ns.
+     - high
+     - The hand budget is redone with the real decision level and capacitances,
+       and the sizes come from a schematic study before layout (the glomatch
+       architecture, section Design study).
+     - The MLSA design study at schematic level, with all rows at three
+       corners, the crossings and 40 samples at tt. The study is not done, so
+       nothing covers it yet. Pending row ``glomatch:study:mlsa_topology``.
+   * - 5, match-line capacitance
+     - The budget took 1.6 fF of match-line load per cell. The kit's values
+       give 2.4 to 2.9 fF, so a word's match line carries 40 to 48 fF, and SP
+       adds about 4 fF.
+     - high
+     - The budget uses 45 fF per word and 4 fF on SP.
+     - The design study compares the extracted match-line capacitance per cell
+       with the hand figure. Not done, so nothing covers it yet. Pending row
+       ``glomatch:study:mlsa_topology``.
+   * - 6, M2 gate on VDD
+     - With its gate on VDD, M2 conducts best at high supply and low
+       temperature, so SP separates from ML least there. By the review's
+       estimate both the sense time and the energy ratio missed their limits at
+       1.32 V and 0 C.
+     - high
+     - M2's gate is driven by VRES from an NMOS replica in the bias bank. The
+       counted overheads are kept within 0.2 of the ratio, with masters at no
+       more than a quarter of an output's current and a small load current.
+     - Search and energy rows over the full V and T grid, and the design study
+       at ss and ff, 1.32 V, 0 C. Not built, so nothing covers it yet. Pending
+       rows ``tcam:spec:t_search`` and ``tcam:spec:energy_ratio``.
+   * - 7, late feedback
+     - I_FB switched on with the same FB edge that flipped MLSO, so the
+       feedback acted only after the decision. A current ratio taken on VDDML
+       looked good only because it included the charge of SP.
+     - high
+     - SF grades I_FB with FB, so feedback flows well before the skewed
+       inverter switches. A sense resistor RS in series with each match line
+       carries the current measurement.
+     - The iml_ratio rows on RS currents, and a meter test in which the RS
+       current and the VDDML current must differ. Not built, so nothing covers
+       it yet. Pending rows ``tcam:spec:iml_ratio`` and
+       ``tcam:spec:iml_ratio_mc``.
+   * - 8, ibias bench measured leakage
+     - The DC bench kept EN high, so the dummy raised MLOFF and shut every
+       source. The spread was then computed on switch leakage.
+     - high
+     - A transient bench with the dummy's VDDML at 0 V. It fails unless MLOFF
+       and SRCOFF stay low and the mean word current is within 10 % of nominal.
+     - The ibias rows, and a test case with the dummy's VDDML left at VDD that
+       must fail. Not built, so nothing covers it yet. Pending rows
+       ``tcam:spec:ibias_spread`` and ``tcam:spec:ibias_spread_mc``.
+   * - 9, M2 fault cannot fail as written
+     - A wider M2 lowers SP of a mismatching line, so no width makes that line
+       read as a match. The planted fault escaped, or counted as caught only
+       because MLOFF never rose.
+     - high
+     - Fault m2_resistive (narrower, longer M2) must fail wrong_matches. Fault
+       m2_widened, at a factor that keeps every output defined, must fail
+       t_search. The fault as first worded stays pending with this analysis.
+     - Both fault runs, with a missing MLOFF failing the bench instead of
+       counting as a catch. Not built, so nothing covers it yet. Pending rows
+       ``glomatch:fault:m2_resistive``, ``glomatch:fault:m2_widened`` and
+       ``glomatch:fault:m2_widened_ml1_match``.
+   * - 10, CI budget
+     - The search run was budgeted below the measured time of a synthetic
+       array, and several benches ran long or sequential transients. By the
+       review's estimate CI took 61 minutes on 8 cores and 168 on 2.
+     - high
+     - The budget is kept in CPU minutes for 2 and 8 cores, with one 2.5 ns
+       search per run at a 20 ps step, three reference runs in the energy bench
+       and the system test on the trimmed two-word array tcam2x16.
+     - ``.ci/run`` logs the wall time of each stage. One extracted search run
+       is timed as soon as the block exists. The 2-core budget stays on the
+       pending list as ``glomatch:budget:ci_two_cores`` until ``make check``
+       pinned to two cores ends within it.
+   * - 11, power-down and energy window
+     - In PD the reference sinks still drew current from VDDSA, and after PD
+       nothing waited for VBIAS to settle. The energy window closed before the
+       switched nodes recharged.
+     - medium
+     - PD-gated series switches and a clamp on the reference pins, a wake-up
+       count and a search time-out in the controller, and the energy window
+       extended to 300 ps after EN falls.
+     - The standby bench with the sinks on and off, and a transient from PD
+       falling to a first search at ss, 1.08 V, 0 C. Not built, so nothing
+       covers it yet. Pending row ``tcam:spec:standby``.
+   * - Second review 1, idle current between searches
+     - While EN is low, SRCOFF is cleared, so the switches MS conduct while MR
+       holds SP at VSS, and each word's I_BIAS runs to ground. By the second
+       review's estimate nine words draw about 90 uA while the block waits. The
+       energy window opens at EN rising and standby runs with PD high, so no
+       row sees this current.
+     - medium, current is wasted but no result or row is wrong
+     - In both blocks the MS gates are driven by SRCOFF OR NOT EN. The switches
+       then close at EN rising, and the VBIAS check of finding 2 covers that
+       edge.
+     - A check of the supply current with PD low and EN low. Not built, so
+       nothing covers it yet. Pending row ``tcam:spec:idle_current``.
+   * - Second review 2, wake-up without VRES
+     - PD removes the replica's current, so VRES falls below M2's threshold.
+       The wake-up time covers VBIAS only. A search before VRES recovers finds
+       M2 off in every word, so mismatching words read as matches and the
+       controller reports a hit with no error.
+     - high, a wrong search result with no error
+     - Wake-up is defined as the settling of VBIAS, VFB, VRES and VLOAD, and
+       the controller's hold-off covers that time.
+     - A tcam8x16 bench that searches mismatching words right after the
+       enforced hold-off, at every corner. Not built, so nothing covers it yet.
+       Pending row ``tcam:spec:wake_search``.
+   * - Second review 3, shipped block never written
+     - Only tcam2x16 is written and read. A word-line swap made alike in the
+       top netlist and the layout of tcam8x16 passes LVS and every search, yet
+       a write lands in the wrong word. Read disturb and write strength are
+       tested at a quarter of the real bit-line load.
+     - high, data lands in the wrong word while every row passes
+     - A write, read and search run on the extracted tcam8x16 at each corner,
+       with different data in the D0 and D1 cells of every word, counted in
+       system.errors. The run adds to the CI budget of finding 10.
+     - The system bench on tcam8x16. Not built, so nothing covers it yet.
+       Pending row ``tcam:spec:pattern_errors``.
+   * - Second review 4, dummy current left out of the energy
+     - The energy per word counts its own VDDML pin and one eighth of VDDSA, so
+       the dummy's current on VDDML[8] is left out, although the glomatch
+       architecture, section Conventional CR-MLSA, counts the dummy's I_FB as
+       an overhead. By the second review's estimate the ratio is 0.79 without
+       it and 0.81 with it, over the specification's 0.80.
+     - high, a missed specification row reads as met
+     - In both blocks, one eighth of the VDDML[8] current is added to the
+       sensing energy per word.
+     - The energy bench with the corrected definition. Not built, so nothing
+       covers it yet. Pending row ``tcam:spec:energy_ratio``.
+
+Points raised and not taken as faults
+-------------------------------------
+
+The first review noted that the energy bench needs a matching word to define
+the sense time. Word 7 at k = 0 now gives it. It also noted that ss at 1.08 V
+and 85 C is not the slowest point for timing in every topology. The binding
+rows run the full V and T grid at each process corner, and the crossings are
+run once outside CI with 40 samples each (the glomatch architecture, section
+Corner study), so no point of the range is left out.
+
+The second review's case 2 states that no bench measures wake-up. The
+Measurements section of the glomatch architecture lists none, but finding 11
+names a transient from PD falling to a first search at ss, 1.08 V, 0 C. That
+run waits for VBIAS only and at one corner, so the case still stands.
+

@@ -1,0 +1,146 @@
+# glomatch common procedures
+
+package provide glomatch 0.1
+
+namespace eval glomatch {
+    variable kit ihp-sg13g2
+    variable grid_um 0.005
+    variable wmin_um 0.15
+    variable lmin_um 0.13
+    namespace export mirror
+}
+
+# Raise a parameter error
+proc glomatch::fail {message} {
+    return -code error -errorcode {GLOMATCH PARAMETER} "glomatch: $message"
+}
+
+# Check the kit name and the loaded technology
+proc glomatch::check_kit {name} {
+    variable kit
+    if {$name ne $kit} {
+        fail "kit $name is not supported, the only kit is $kit"
+    }
+    # Call Magic's own command, since its global alias fails when fully qualified
+    if {[info commands ::magic::tech] eq ""} {
+        fail "kit $kit needs Magic with the $kit technology loaded"
+    }
+    set loaded [::magic::tech name]
+    if {$loaded ne $kit} {
+        fail "kit $kit needs Magic's $kit technology, but $loaded is loaded"
+    }
+}
+
+# Check a cell name
+proc glomatch::check_name {name} {
+    if {![regexp {^[A-Za-z][A-Za-z0-9_]*$} $name]} {
+        fail "cell name '$name' must start with a letter and hold only letters, digits and underscores"
+    }
+}
+
+# Check a device type
+proc glomatch::check_type {type} {
+    if {$type ni {nmos pmos}} {
+        fail "type '$type' is not a device type, use nmos or pmos"
+    }
+}
+
+# Test for a plain decimal number
+# Accept digits and one point only, since Tcl reads nan, inf, hex and leading-zero octal as numbers.
+proc glomatch::is_decimal {value} {
+    return [regexp {^([0-9]+(\.[0-9]*)?|\.[0-9]+)$} $value]
+}
+
+# Test for a positive whole number without leading zeros
+proc glomatch::is_count {value} {
+    return [regexp {^[1-9][0-9]*$} $value]
+}
+
+# Read a plain decimal number
+proc glomatch::decimal {value} {
+    scan $value %f number
+    return $number
+}
+
+# Convert microns to internal grid units
+proc glomatch::to_grid {um} {
+    variable grid_um
+    return [expr {int(round($um / $grid_um))}]
+}
+
+# Check that a length lies on the grid
+proc glomatch::on_grid {um} {
+    variable grid_um
+    set units [expr {$um / $grid_um}]
+    return [expr {abs($units - round($units)) < 1e-6}]
+}
+
+# Check a dimension in microns
+proc glomatch::check_length {parameter value minimum} {
+    variable grid_um
+    if {![is_decimal $value]} {
+        fail "$parameter '$value' is not a number in microns"
+    }
+    set number [decimal $value]
+    if {$number < $minimum - 1e-9} {
+        fail "$parameter $value um is below the kit minimum of $minimum um"
+    }
+    if {![on_grid $number]} {
+        fail "$parameter $value um is not on the $grid_um um grid"
+    }
+    return $number
+}
+
+# Check a count of fingers
+proc glomatch::check_fingers {value} {
+    if {![is_count $value]} {
+        fail "fingers '$value' must be a positive integer, at least 1"
+    }
+}
+
+# Check unit width and finger split
+proc glomatch::check_width {width fingers} {
+    variable wmin_um
+    variable grid_um
+    if {![is_decimal $width]} {
+        fail "w '$width' is not a number in microns"
+    }
+    set finger [expr {[decimal $width] / double($fingers)}]
+    if {$finger < $wmin_um - 1e-9} {
+        if {$fingers == 1} {
+            fail "w $width um is below the kit minimum of $wmin_um um"
+        }
+        fail "w $width um in $fingers fingers gives [format %.4g $finger] um a finger, below the kit minimum of $wmin_um um"
+    }
+    if {![on_grid $finger]} {
+        fail "w $width um cannot be split into $fingers fingers on the $grid_um um grid"
+    }
+    return $finger
+}
+
+# Check a ratio list
+proc glomatch::check_ratio {ratio} {
+    if {[catch {llength $ratio} count] || $count < 2} {
+        fail "ratio '$ratio' must be a list of at least two positive integers, reference first"
+    }
+    foreach part $ratio {
+        if {![is_count $part]} {
+            fail "ratio '$ratio' holds '$part', which is not a positive integer"
+        }
+    }
+}
+
+# Parse option pairs against defaults
+proc glomatch::options {defaults arguments} {
+    if {[llength $arguments] % 2} {
+        fail "options '$arguments' must come in pairs"
+    }
+    set result $defaults
+    foreach {key value} $arguments {
+        if {![regexp {^-([a-z]+)$} $key -> name] || ![dict exists $defaults $name]} {
+            fail "option '$key' is unknown, use one of -[join [dict keys $defaults] { -}]"
+        }
+        dict set result $name $value
+    }
+    return $result
+}
