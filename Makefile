@@ -16,7 +16,7 @@ all: $(MAGS)
 # Draw one cell in its own Magic job
 build/mag/%.mag: layout/%.tcl $(LIBRARY)
 	@mkdir -p build/log
-	GLOMATCH_CELL=$* GLOMATCH_MAG=build/mag GLOMATCH_GDS=build/gds \
+	@GLOMATCH_CELL=$* GLOMATCH_MAG=build/mag GLOMATCH_GDS=build/gds GLOMATCH_SPICE=build/spice \
 	  magic -dnull -noconsole -rcfile $(MAGICRC) tools/magic_cell.tcl \
 	  > build/log/$*.layout.log 2>&1 || { cat build/log/$*.layout.log; exit 1; }
 	@grep '^magic_cell:' build/log/$*.layout.log

@@ -6,7 +6,8 @@ lappend auto_path [file join $root lib]
 set cell $env(GLOMATCH_CELL)
 set folder [file normalize $env(GLOMATCH_MAG)]
 set gds_folder [file normalize $env(GLOMATCH_GDS)]
-file mkdir $folder $gds_folder
+set spice_folder [file normalize $env(GLOMATCH_SPICE)]
+file mkdir $folder $gds_folder $spice_folder
 puts "magic_cell: drawing $cell"
 
 # Run the cell's layout script
@@ -21,9 +22,18 @@ if {[catch {
     # Write the GDS view
     load [file join $folder $cell]
     gds write [file join $gds_folder $cell.gds]
+
+    # Write the extracted netlist
+    extract path $spice_folder
+    extract all
+    ext2spice lvs
+    ext2spice -p $spice_folder -o [file join $spice_folder $cell.spice]
+    if {![file exists [file join $spice_folder $cell.spice]]} {
+        error "extraction wrote no $cell.spice"
+    }
 } message]} {
     puts stderr "magic_cell: $cell failed: $message"
     exit 1
 }
-puts "magic_cell: wrote $cell.mag and $cell.gds"
+puts "magic_cell: wrote $cell.mag, $cell.gds and $cell.spice"
 quit -noprompt

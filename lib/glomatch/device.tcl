@@ -25,10 +25,14 @@ proc glomatch::device::read_mag {path} {
         if {$layer eq "checkpaint"} {
             continue
         }
-        if {[regexp {^rect\s+(-?\d+)\s+(-?\d+)\s+(-?\d+)\s+(-?\d+)$} $line -> x0 y0 x1 y1]} {
-            dict lappend layers $layer [list [expr {$x0 * $scale}] [expr {$y0 * $scale}] \
-                [expr {$x1 * $scale}] [expr {$y1 * $scale}]]
+        if {![string match "rect *" $line]} {
+            continue
         }
+        if {![regexp {^rect\s+(-?[0-9]+)\s+(-?[0-9]+)\s+(-?[0-9]+)\s+(-?[0-9]+)$} $line -> x0 y0 x1 y1]} {
+            return -code error "glomatch: device file $path has an unreadable line '$line'"
+        }
+        dict lappend layers $layer [list [expr {$x0 * $scale}] [expr {$y0 * $scale}] \
+            [expr {$x1 * $scale}] [expr {$y1 * $scale}]]
     }
     if {[dict size $layers] == 0} {
         return -code error "glomatch: device file $path holds no geometry"

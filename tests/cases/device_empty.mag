@@ -1,0 +1,4 @@
+magic
+tech ihp-sg13g2
+timestamp 0
+<< end >>
