@@ -118,7 +118,6 @@ proc glomatch::device::generate {type width length fingers scratch} {
     file delete $path
 
     # Collect the terminals
-    set diffusion [expr {$type eq "pmos" ? "pdiff" : "ndiff"}]
     set contact [expr {$type eq "pmos" ? "pdiffc" : "ndiffc"}]
     set body {}
     dict for {layer rects} $layers {
@@ -130,8 +129,7 @@ proc glomatch::device::generate {type width length fingers scratch} {
         layers $layers \
         strips [terminals $layers $contact] \
         pads [terminals $layers polycont] \
-        body [bbox $body] \
-        diffusion [bbox [concat [dict get $layers $diffusion] [dict get $layers $contact]]]]
+        body [bbox $body]]
     if {[llength [dict get $geometry strips]] != $fingers + 1 || [llength [dict get $geometry pads]] != $fingers} {
         return -code error "glomatch: the kit generator drew an unexpected $type device for w $width l $length nf $fingers"
     }

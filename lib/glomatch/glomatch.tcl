@@ -21,6 +21,7 @@ proc glomatch::check_kit {name} {
     if {$name ne $kit} {
         fail "kit $name is not supported, the only kit is $kit"
     }
+
     # Call Magic's own command, since its global alias fails when fully qualified
     if {[info commands ::magic::tech] eq ""} {
         fail "kit $kit needs Magic with the $kit technology loaded"

@@ -50,8 +50,7 @@ proc glomatch::mirror::pattern {counts} {
         lappend half [expr {$count / 2}]
     }
     set left [spread $half]
-    set middle [expr {[llength $odd] ? $odd : {}}]
-    return [concat $left $middle [lreverse $left]]
+    return [concat $left $odd [lreverse $left]]
 }
 
 # Names of the mirror's ports
@@ -86,7 +85,6 @@ proc glomatch::mirror::label_port {name layer rect index} {
 #   -kit      process kit
 #   -dir      folder for the cell file
 proc glomatch::mirror {name args} {
-    variable wmin_um
     variable lmin_um
     set options [options {type "" w "" l "" fingers "" ratio "" kit ihp-sg13g2 dir .} $args]
     dict with options {}
@@ -116,13 +114,15 @@ proc glomatch::mirror::draw {name type finger_width length fingers ratio dir} {
     variable well_margin
     variable via_half
     variable tie_overlap
-    namespace upvar ::glomatch::device cache cache
 
     # Generate the unit and the dummy
     set scratch [file join $dir .glomatch_$name]
-    set unit [glomatch::device::generate $type $finger_width $length $fingers $scratch]
-    set dummy [glomatch::device::generate $type $finger_width $length 1 $scratch]
-    file delete -force $scratch
+    try {
+        set unit [glomatch::device::generate $type $finger_width $length $fingers $scratch]
+        set dummy [glomatch::device::generate $type $finger_width $length 1 $scratch]
+    } finally {
+        file delete -force $scratch
+    }
 
     # Open a fresh cell
     load $name -silent
