@@ -96,13 +96,13 @@ proc pattern::outside_magic {case arguments expected} {
     return ok
 }
 
-# --- setting ------------------------------------------------------------------
+# Setting
 
 test pattern-0.1 {the package loads without Magic} -body {
     list [package present glomatch] [info commands ::magic::tech]
 } -result {0.1 {}}
 
-# --- spread -------------------------------------------------------------------
+# Spread
 
 test pattern-1.1 {spread {1 2} puts the single item between the pair} -body {
     glomatch::mirror::spread {1 2}
@@ -124,7 +124,7 @@ test pattern-1.5 {spread of no counts is an empty row} -body {
     glomatch::mirror::spread {}
 } -result {}
 
-# --- pattern ------------------------------------------------------------------
+# Pattern
 
 test pattern-2.1 {1:4 puts the reference between two pairs} -body {
     glomatch::mirror::pattern {1 4}
@@ -143,7 +143,7 @@ test pattern-2.4 {1:1 holds no other device} -body {
     lsort [glomatch::mirror::pattern {1 1}]
 } -result {0 1}
 
-# --- common centroid ----------------------------------------------------------
+# Common centroid
 
 foreach {number ratio} {
     1 {1 4}
@@ -158,7 +158,7 @@ foreach {number ratio} {
     } -result ok
 }
 
-# --- both orders --------------------------------------------------------------
+# Both orders
 
 foreach {number ratio} {
     1 {4 1}
@@ -171,7 +171,7 @@ foreach {number ratio} {
     } -result ok
 }
 
-# --- outside Magic ------------------------------------------------------------
+# Outside Magic
 
 test pattern-5.1 {the generator outside Magic names the missing technology} -body {
     pattern::outside_magic no_magic {-type nmos -w 0.6 -l 0.13 -fingers 1 -ratio {1 4}} \
