@@ -10,6 +10,11 @@ set spice_folder [file normalize $env(GLOMATCH_SPICE)]
 file mkdir $folder $gds_folder $spice_folder
 puts "magic_cell: drawing $cell"
 
+# Remove the cell's old outputs
+# Delete them first, so that a stale file never passes for a new one.
+file delete [file join $folder $cell.mag] [file join $gds_folder $cell.gds] \
+    [file join $spice_folder $cell.spice] [file join $spice_folder $cell.ext]
+
 # Run the cell's layout script
 # Exit non-zero on any error, since Magic itself ends with status 0 after a failed script.
 if {[catch {
