@@ -25,7 +25,7 @@ if {[catch {
     }
 
     # Write the GDS view
-    load [file join $folder $cell]
+    load $cell
     gds write [file join $gds_folder $cell.gds]
 
     # Write the extracted netlist

@@ -7,7 +7,7 @@ namespace eval glomatch {
     variable grid_um 0.005
     variable wmin_um 0.15
     variable lmin_um 0.13
-    namespace export mirror
+    namespace export mirror ccpair matched_array guard_ring
 }
 
 # Raise a parameter error
@@ -144,4 +144,44 @@ proc glomatch::options {defaults arguments} {
         dict set result $name $value
     }
     return $result
+}
+
+# Save the edit cell and check the file
+# Save by plain name from inside the folder, since Magic renames a cell saved under a path.
+proc glomatch::save_cell {path} {
+    set name [file rootname [file tail $path]]
+    set here [pwd]
+    file delete $path
+    select top cell
+    cd [file dirname $path]
+    try {
+        save $name
+    } finally {
+        cd $here
+    }
+    if {![file exists $path]} {
+        return -code error "glomatch: Magic did not write $path"
+    }
+    return $path
+}
+
+# Open a cell for drawing
+# Take it from memory when loaded, else from its file, else start it empty.
+proc glomatch::open_cell {name path} {
+    set here [pwd]
+    if {$name in [cellname list allcells]} {
+        load $name -silent
+    } elseif {[file exists $path]} {
+        cd [file dirname $path]
+        try {
+            load $name -silent
+        } finally {
+            cd $here
+        }
+    } else {
+        load $name -silent
+        select top cell
+        erase *
+    }
+    box 0 0 0 0
 }

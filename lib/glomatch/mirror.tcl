@@ -277,8 +277,5 @@ proc glomatch::mirror::draw {name type finger_width length fingers ratio dir} {
     label_port [lindex $names end] metal1 $rail [llength $names]
 
     # Save the cell
-    select top cell
-    set path [file join $dir $name.mag]
-    save $path
-    return $path
+    return [glomatch::save_cell [file join $dir $name.mag]]
 }
