@@ -4,4 +4,8 @@ package ifneeded glomatch 0.1 [list apply {{dir} {
     source [file join $dir glomatch.tcl]
     source [file join $dir device.tcl]
     source [file join $dir mirror.tcl]
+    source [file join $dir guard_ring.tcl]
+    source [file join $dir rows.tcl]
+    source [file join $dir ccpair.tcl]
+    source [file join $dir matched_array.tcl]
 }} $dir]
