@@ -128,7 +128,8 @@ proc meter::figure {out name} {
     if {![regexp -line -- $re $out -> value]} {
         error "no '$name =' line in ngspice output"
     }
-    if {![string is double -strict $value]} {
+    # Accept finite decimals only, since Tcl reads nan, inf and hex as doubles
+    if {![regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $value]} {
         error "'$name =' is not a number: $value"
     }
     return $value
@@ -313,6 +314,16 @@ test meter-4.4 {ngspice output with no 'ratio =' line raises an error} -body {
 test meter-4.5 {a missing simulator raises an error} -body {
     meter::run_ngspice [file join $meter::rundir no_ratio.sp] ngspice_not_installed_x
 } -returnCodes error -result {ngspice_not_installed_x not found on PATH}
+
+test meter-4.6 {a figure printed as nan, inf or hex raises an error} -body {
+    set refused 0
+    foreach value {nan inf -inf 0x10} {
+        if {[catch {meter::figure "ratio = $value" ratio}]} {
+            incr refused
+        }
+    }
+    set refused
+} -result 4
 
 # Report and exit
 set failed $::tcltest::numTests(Failed)
