@@ -9,7 +9,7 @@ CONFIGS := signoff/primitives.toml
 
 export OMP_NUM_THREADS := 1
 
-.PHONY: all check test signoff clean
+.PHONY: all check test structure signoff clean
 
 all: $(MAGS)
 
@@ -21,12 +21,17 @@ build/mag/%.mag: layout/%.tcl $(LIBRARY)
 	  > build/log/$*.layout.log 2>&1 || { cat build/log/$*.layout.log; exit 1; }
 	@grep '^magic_cell:' build/log/$*.layout.log
 
-check: test signoff
+check: test structure signoff
 
 # Run the tests and sign-off with their wall times
 test: all
 	@start=$$(date +%s); tclsh tests/run.tcl || exit 1; \
 	  echo "make test took $$(( $$(date +%s) - start )) s"
+
+# Check dummies and guard rings of every listed cell
+structure: all
+	@start=$$(date +%s); tools/structure -table layout/structure.list -dir build/mag || exit 1; \
+	  echo "make structure took $$(( $$(date +%s) - start )) s"
 
 signoff: all
 	@for config in $(CONFIGS); do \
