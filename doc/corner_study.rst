@@ -1,0 +1,62 @@
+Corner study
+============
+
+The specification's corner list pairs the slow process with low supply and high temperature, and the fast process with high supply and low temperature. Two crossings lie outside it, the slow process cold and the fast process hot at low supply. Before the corners count as closed, the shortest bench of each block is run once at both crossings, outside CI, with 40 mismatch samples at each. This page gives the results for release 1, whose shortest bench is the mirror bench on ``mirror_p4``.
+
+How it was run
+--------------
+
+Both crossings were run with ``signoff sim`` on the extracted ``mirror_p4`` (with its n-well guard ring), using the same 40 fixed mismatch seeds as the sign-off run.
+
+.. code-block:: sh
+
+   signoff sim signoff/primitives.toml mirror --corner ss --samples 40 --at vdd=1.08 --at temp=0
+   signoff sim signoff/primitives.toml mirror --corner ff --samples 40 --at vdd=1.08 --at temp=85
+
+The corners of the list come from ``signoff run signoff/primitives.toml``, whose output is kept in ``doc/reports/primitives_signoff.txt``.
+
+Results
+-------
+
+The ratio error is abs(Iout/(4 Iin) - 1) without mismatch, and the mismatch figure is sigma/mean of Iout/(4 Iin) over the 40 samples. The ratio error row already runs every combination of 1.08 V and 1.32 V with 0 C and 85 C at each process corner, so it holds both crossings, and the crossing runs give the same values. What the crossing runs add is the mismatch at those two points.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Point
+     - Process, supply, temperature
+     - Ratio error (at most 0.02)
+     - Mismatch (at most 0.015)
+     - Run
+   * - tt
+     - tt, 1.20 V, 27 C
+     - 0.0052 or less over the grid
+     - 0.0111
+     - sign-off run
+   * - ss
+     - ss, 1.08 V, 85 C
+     - 0.0071 or less over the grid
+     - 0.0099
+     - sign-off run
+   * - ff
+     - ff, 1.32 V, 0 C
+     - 0.0091 or less over the grid
+     - 0.0118
+     - sign-off run
+   * - slow and cold
+     - ss, 1.08 V, 0 C
+     - 0.0071
+     - 0.0116
+     - crossing run
+   * - fast and hot
+     - ff, 1.08 V, 85 C
+     - 0.0015
+     - 0.0101
+     - crossing run
+
+Both crossings meet both rows. The slow and cold crossing gives a larger mismatch than the listed slow corner (0.0116 against 0.0099), because the mirror runs at a smaller overdrive there, where the threshold term weighs more. It still leaves 23 % of the 0.015 limit. No row is added and no line is listed for the mirror.
+
+What is not covered
+-------------------
+
+The crossings of the TCAM core block, whose shortest bench is the search bench, are not run, because the block is not built. That item stays listed in ``signoff/pending``. The 40 samples at each crossing use the same seeds as the corners of the list, so the five mismatch figures are not independent draws.
