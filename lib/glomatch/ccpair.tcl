@@ -17,20 +17,11 @@ namespace eval glomatch::ccpair {
 #   -dir      folder for the cell file
 # Each device is four units, ABBA over BAAB, with a dummy at both ends of each row.
 proc glomatch::ccpair {name args} {
-    variable lmin_um
     set options [options {type "" w "" l "" fingers "" kit ihp-sg13g2 dir .} $args]
     dict with options {}
 
     # Check every parameter before drawing
-    check_kit $kit
-    check_name $name
-    check_type $type
-    check_fingers $fingers
-    set finger_width [check_width $w $fingers]
-    set length [check_length l $l $lmin_um]
-    if {![file isdirectory $dir]} {
-        fail "dir '$dir' is not a folder"
-    }
+    lassign [check_device $name $type $w $l $fingers $kit $dir] finger_width length
     return [ccpair::draw $name $type $finger_width $length $fingers $dir]
 }
 
@@ -46,10 +37,7 @@ proc glomatch::ccpair::draw {name type finger_width length fingers dir} {
     lassign [glomatch::rows::devices $name $type $finger_width $length $fingers $dir] unit dummy
 
     # Open a fresh cell
-    load $name -silent
-    select top cell
-    erase *
-    box 0 0 0 0
+    glomatch::rows::fresh_cell $name
 
     # Place both rows with their rails and track levels
     set base 0

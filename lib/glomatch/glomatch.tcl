@@ -131,6 +131,22 @@ proc glomatch::check_ratio {ratio} {
     }
 }
 
+# Check the options every transistor generator shares
+# Returns the finger width and the gate length in um.
+proc glomatch::check_device {name type w l fingers kit dir} {
+    variable lmin_um
+    check_kit $kit
+    check_name $name
+    check_type $type
+    check_fingers $fingers
+    set finger_width [check_width $w $fingers]
+    set length [check_length l $l $lmin_um]
+    if {![file isdirectory $dir]} {
+        fail "dir '$dir' is not a folder"
+    }
+    return [list $finger_width $length]
+}
+
 # Parse option pairs against defaults
 proc glomatch::options {defaults arguments} {
     if {[llength $arguments] % 2} {

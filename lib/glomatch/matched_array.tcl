@@ -15,18 +15,12 @@ namespace eval glomatch::matched_array {}
 #   -kit      process kit
 #   -dir      folder for the cell file
 proc glomatch::matched_array {name args} {
-    variable lmin_um
     set options [options {type "" w "" l "" fingers "" count "" pitch min sources shared direction row
         kit ihp-sg13g2 dir .} $args]
     dict with options {}
 
     # Check every parameter before drawing
-    check_kit $kit
-    check_name $name
-    check_type $type
-    check_fingers $fingers
-    set finger_width [check_width $w $fingers]
-    set length [check_length l $l $lmin_um]
+    lassign [check_device $name $type $w $l $fingers $kit $dir] finger_width length
     if {![is_count $count]} {
         fail "count '$count' must be a positive integer, at least 1"
     }
@@ -38,9 +32,6 @@ proc glomatch::matched_array {name args} {
     }
     if {$direction ni {row column}} {
         fail "direction '$direction' is not a direction, use row or column"
-    }
-    if {![file isdirectory $dir]} {
-        fail "dir '$dir' is not a folder"
     }
     return [matched_array::draw $name $type $finger_width $length $fingers $count $pitch $sources $direction $dir]
 }
@@ -83,10 +74,7 @@ proc glomatch::matched_array::draw {name type finger_width length fingers count 
     }
 
     # Open a fresh cell
-    load $name -silent
-    select top cell
-    erase *
-    box 0 0 0 0
+    glomatch::rows::fresh_cell $name
 
     # Place the row above its drain, source and rail levels
     set body_y0 [expr {$rail_height + $bus_space + 2 * $bus_height + $bus_space + $bus_drop}]

@@ -1,17 +1,6 @@
 # glomatch ratioed current mirror
 
-namespace eval glomatch::mirror {
-    # Spacings in grid units of 0.005 um
-    variable gap 60
-    variable bus_drop 50
-    variable bus_height 60
-    variable bus_space 60
-    variable rail_height 100
-    variable contact_inset 14
-    variable well_margin 60
-    variable via_half 20
-    variable tie_overlap 10
-}
+namespace eval glomatch::mirror {}
 
 # Spread counts of items evenly along a row
 proc glomatch::mirror::spread {counts} {
@@ -67,14 +56,6 @@ proc glomatch::mirror::ports {type outputs} {
     return $names
 }
 
-# Label a port on metal
-proc glomatch::mirror::label_port {name layer rect index} {
-    lassign $rect x0 y0 x1 y1
-    box ${x0}i ${y0}i ${x1}i ${y1}i
-    label $name FreeSans 0.1um 0 0 0 c $layer
-    port make $index
-}
-
 # Draw a ratioed current mirror
 #   name      cell name, written to DIR/NAME.mag
 #   -type     nmos or pmos
@@ -85,50 +66,25 @@ proc glomatch::mirror::label_port {name layer rect index} {
 #   -kit      process kit
 #   -dir      folder for the cell file
 proc glomatch::mirror {name args} {
-    variable lmin_um
     set options [options {type "" w "" l "" fingers "" ratio "" kit ihp-sg13g2 dir .} $args]
     dict with options {}
 
     # Check every parameter before drawing
-    check_kit $kit
-    check_name $name
-    check_type $type
-    check_fingers $fingers
-    set finger_width [check_width $w $fingers]
-    set length [check_length l $l $lmin_um]
+    lassign [check_device $name $type $w $l $fingers $kit $dir] finger_width length
     check_ratio $ratio
-    if {![file isdirectory $dir]} {
-        fail "dir '$dir' is not a folder"
-    }
     return [mirror::draw $name $type $finger_width $length $fingers $ratio $dir]
 }
 
 # Draw the checked mirror
 proc glomatch::mirror::draw {name type finger_width length fingers ratio dir} {
-    variable gap
-    variable bus_drop
-    variable bus_height
-    variable bus_space
-    variable rail_height
-    variable contact_inset
-    variable well_margin
-    variable via_half
-    variable tie_overlap
+    namespace upvar ::glomatch::rows gap gap bus_drop bus_drop bus_height bus_height bus_space bus_space \
+        rail_height rail_height well_margin well_margin via_half via_half
 
     # Generate the unit and the dummy
-    set scratch [file join $dir .glomatch_$name]
-    try {
-        set unit [glomatch::device::generate $type $finger_width $length $fingers $scratch]
-        set dummy [glomatch::device::generate $type $finger_width $length 1 $scratch]
-    } finally {
-        file delete -force $scratch
-    }
+    lassign [glomatch::rows::devices $name $type $finger_width $length $fingers $dir] unit dummy
 
     # Open a fresh cell
-    load $name -silent
-    select top cell
-    erase *
-    box 0 0 0 0
+    glomatch::rows::fresh_cell $name
 
     # Place dummies and units in one row
     set order [pattern $ratio]
@@ -204,16 +160,7 @@ proc glomatch::mirror::draw {name type finger_width length fingers ratio dir} {
     # Tie each dummy gate to its outer strip
     foreach tie $ties {
         lassign $tie strips pads side
-        if {$side eq "left"} {
-            lassign [lindex $strips 0] sx0 sy0 sx1 sy1
-            lassign [lindex $pads 0] px0 py0 px1 py1
-            set rect [list $sx0 [expr {$sy1 - $tie_overlap}] [expr {$px0 + $tie_overlap}] $py1]
-        } else {
-            lassign [lindex $strips end] sx0 sy0 sx1 sy1
-            lassign [lindex $pads end] px0 py0 px1 py1
-            set rect [list [expr {$px1 - $tie_overlap}] [expr {$sy1 - $tie_overlap}] $sx1 $py1]
-        }
-        glomatch::device::paint_rect metal1 $rect
+        glomatch::rows::tie_dummy [dict create strips $strips pads $pads] $side
     }
 
     # Join gates and reference drains in one bar
@@ -253,12 +200,7 @@ proc glomatch::mirror::draw {name type finger_width length fingers ratio dir} {
 
     # Draw the tapped rail
     set rail [list $row_x0 $rail_y0 $row_x1 $rail_y1]
-    set tap [expr {$type eq "pmos" ? "nsd" : "psd"}]
-    set tap_contact [expr {$type eq "pmos" ? "nsc" : "psc"}]
-    glomatch::device::paint_rect $tap $rail
-    glomatch::device::paint_rect $tap_contact [list [expr {$row_x0 + $contact_inset}] [expr {$rail_y0 + $contact_inset}] \
-        [expr {$row_x1 - $contact_inset}] [expr {$rail_y1 - $contact_inset}]]
-    glomatch::device::paint_rect metal1 $rail
+    glomatch::rows::rail $type $rail
 
     # Cover the row and the tap with one well
     if {$type eq "pmos"} {
@@ -270,11 +212,11 @@ proc glomatch::mirror::draw {name type finger_width length fingers ratio dir} {
 
     # Label the ports
     set names [ports $type $outputs]
-    label_port [lindex $names 0] metal1 $bar 1
+    glomatch::rows::label_port [lindex $names 0] metal1 $bar 1
     for {set k 1} {$k <= $outputs} {incr k} {
-        label_port [lindex $names $k] metal2 [lindex $bus_rects [expr {$k - 1}]] [expr {$k + 1}]
+        glomatch::rows::label_port [lindex $names $k] metal2 [lindex $bus_rects [expr {$k - 1}]] [expr {$k + 1}]
     }
-    label_port [lindex $names end] metal1 $rail [llength $names]
+    glomatch::rows::label_port [lindex $names end] metal1 $rail [llength $names]
 
     # Save the cell
     return [glomatch::save_cell [file join $dir $name.mag]]

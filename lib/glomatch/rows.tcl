@@ -27,6 +27,14 @@ proc glomatch::rows::devices {name type finger_width length fingers dir} {
     return [list $unit $dummy]
 }
 
+# Open a cell and clear it
+proc glomatch::rows::fresh_cell {name} {
+    load $name -silent
+    select top cell
+    erase *
+    box 0 0 0 0
+}
+
 # Width of a device body
 proc glomatch::rows::body_width {geometry} {
     lassign [dict get $geometry body] x0 y0 x1 y1
