@@ -347,4 +347,4 @@ The kit's mismatch library gives each NMOS instance a threshold shift with a sta
    * - all terms in quadrature
      - 2.78 mV
 
-The 40 samples of the schematic gave 2.68 mV at tt (``signoff sim signoff/primitives.toml ccpair --schematic --samples 40``), and the extracted cell gave 2.84 mV at tt in the sign-off run. Both lie within the range that 40 samples allow around the estimate, 0.78 to 1.22 times the true sigma in 95 % of draws. The row's limit of 3.5 mV sits just above 1.22 times the estimate, so a layout that adds offset beyond chance fails it. The three corners use the same fixed seeds, so their sigmas are not independent checks.
+The 40 samples of the schematic gave 2.68 mV at tt (``signoff sim signoff/primitives.toml ccpair --schematic --corner tt --samples 40``), and the extracted cell gave 2.84 mV at tt in the sign-off run. Both lie within the range that 40 samples allow around the estimate, 0.78 to 1.22 times the true sigma in 95 % of draws. The row's limit of 3.5 mV sits just above 1.22 times the estimate, so a layout that adds offset beyond chance fails it. The three corners use the same fixed seeds, so their sigmas are not independent checks.
