@@ -5,7 +5,6 @@ namespace eval glomatch::guard_ring {
     variable contact_inset 14
     variable well_margin 60
     variable minimum_width 60
-    variable default_space 60
 }
 
 # Draw a closed tap ring
@@ -27,7 +26,7 @@ proc glomatch::guard_ring {name args} {
     if {$type ni {pwell nwell}} {
         fail "type '$type' is not a ring type, use pwell or nwell"
     }
-    set ring_width [to_grid [check_length width $width [expr {$guard_ring::minimum_width * 0.005}]]]
+    set ring_width [to_grid [check_length width $width [expr {$guard_ring::minimum_width * $glomatch::grid_um}]]]
     set clearance [to_grid [check_length space $space 0]]
     if {![file isdirectory $dir]} {
         fail "dir '$dir' is not a folder"
