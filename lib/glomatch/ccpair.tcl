@@ -44,7 +44,7 @@ proc glomatch::ccpair::draw {name type finger_width length fingers dir} {
     set blocks {}
     foreach pattern $patterns {
         set rail_y1 [expr {$base + $rail_height}]
-        set body_y0 [expr {$rail_y1 + $bus_space + 3 * $bus_height + 2 * $bus_space + $bus_drop}]
+        set body_y0 [expr {$rail_y1 + $bus_space + [glomatch::rows::levels_height [llength $below]] + $bus_drop}]
         set placed [glomatch::rows::place [concat dummy $pattern dummy] $unit $dummy $body_y0 0]
         set pad_top {}
         foreach item $placed {
@@ -89,7 +89,6 @@ proc glomatch::ccpair::draw {name type finger_width length fingers dir} {
     foreach block $blocks {
         set stubs [dict create]
         set index 0
-        set count [llength [dict get $block placed]]
         foreach item [dict get $block placed] {
             set element [dict get $item element]
             set strips [dict get $item strips]

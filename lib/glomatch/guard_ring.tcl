@@ -2,7 +2,6 @@
 
 namespace eval glomatch::guard_ring {
     # Spacings in grid units of 0.005 um
-    variable contact_inset 14
     variable well_margin 60
     variable minimum_width 60
 }
@@ -82,7 +81,6 @@ proc glomatch::guard_ring {name args} {
 
 # Draw the checked ring
 proc glomatch::guard_ring::draw {name type ring_width clearance inner net path well_inside} {
-    variable contact_inset
     variable well_margin
 
     # Open the cell or a fresh one
@@ -101,14 +99,8 @@ proc glomatch::guard_ring::draw {name type ring_width clearance inner net path w
         [list [expr {$x1 - $ring_width}] $y0 $x1 $y1]]
 
     # Paint tap, contacts and metal on every side
-    set tap [expr {$type eq "nwell" ? "nsd" : "psd"}]
-    set tap_contact [expr {$type eq "nwell" ? "nsc" : "psc"}]
     foreach side $sides {
-        lassign $side sx0 sy0 sx1 sy1
-        glomatch::device::paint_rect $tap $side
-        glomatch::device::paint_rect $tap_contact [list [expr {$sx0 + $contact_inset}] [expr {$sy0 + $contact_inset}] \
-            [expr {$sx1 - $contact_inset}] [expr {$sy1 - $contact_inset}]]
-        glomatch::device::paint_rect metal1 $side
+        glomatch::rows::rail $type $side
     }
 
     # Put an n-well under the tap

@@ -56,8 +56,7 @@ proc glomatch::matched_array::ports {type count sources} {
 
 # Draw the checked array
 proc glomatch::matched_array::draw {name type finger_width length fingers count pitch sources direction dir} {
-    namespace upvar ::glomatch::rows gap gap bus_drop bus_drop bus_height bus_height bus_space bus_space \
-        rail_height rail_height
+    namespace upvar ::glomatch::rows bus_drop bus_drop bus_space bus_space rail_height rail_height
 
     # Generate the device and the dummy
     lassign [glomatch::rows::devices $name $type $finger_width $length $fingers $dir] unit dummy
@@ -77,7 +76,7 @@ proc glomatch::matched_array::draw {name type finger_width length fingers count 
     glomatch::rows::fresh_cell $name
 
     # Place the row above its drain, source and rail levels
-    set body_y0 [expr {$rail_height + $bus_space + 2 * $bus_height + $bus_space + $bus_drop}]
+    set body_y0 [expr {$rail_height + $bus_space + [glomatch::rows::levels_height 2] + $bus_drop}]
     set elements [concat dummy [lrepeat $count unit] dummy]
     set placed [glomatch::rows::place $elements $unit $dummy $body_y0 $step]
     lassign [glomatch::rows::levels_down [expr {$body_y0 - $bus_drop}] 2] drain_level source_level

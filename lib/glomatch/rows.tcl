@@ -125,6 +125,13 @@ proc glomatch::rows::raise {bar level} {
     return $centre
 }
 
+# Height of a stack of track levels
+proc glomatch::rows::levels_height {count} {
+    variable bus_height
+    variable bus_space
+    return [expr {$count * $bus_height + ($count - 1) * $bus_space}]
+}
+
 # Stack track levels downwards from a top edge
 proc glomatch::rows::levels_down {top count} {
     variable bus_height
@@ -138,11 +145,13 @@ proc glomatch::rows::levels_down {top count} {
 }
 
 # Draw a tapped rail
+# Take a device type or a ring type, since a PMOS rail is an n-well tap and an NMOS rail a substrate tap.
 proc glomatch::rows::rail {type rect} {
     variable contact_inset
     lassign $rect x0 y0 x1 y1
-    set tap [expr {$type eq "pmos" ? "nsd" : "psd"}]
-    set tap_contact [expr {$type eq "pmos" ? "nsc" : "psc"}]
+    set nwell [expr {$type in {pmos nwell}}]
+    set tap [expr {$nwell ? "nsd" : "psd"}]
+    set tap_contact [expr {$nwell ? "nsc" : "psc"}]
     glomatch::device::paint_rect $tap $rect
     glomatch::device::paint_rect $tap_contact [list [expr {$x0 + $contact_inset}] [expr {$y0 + $contact_inset}] \
         [expr {$x1 - $contact_inset}] [expr {$y1 - $contact_inset}]]
