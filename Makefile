@@ -9,7 +9,7 @@ CONFIGS := signoff/primitives.toml
 
 export OMP_NUM_THREADS := 1
 
-.PHONY: all check test structure signoff clean
+.PHONY: all check test structure signoff study m2_sweep clean
 
 all: $(MAGS)
 
@@ -38,6 +38,29 @@ signoff: all
 	  start=$$(date +%s); signoff run $$config || exit 1; \
 	  echo "signoff run $$config took $$(( $$(date +%s) - start )) s"; \
 	done
+
+# Run the MLSA design study at schematic level
+# Takes about an hour of eight cores, so it is not part of make check.
+STUDY := signoff sim signoff/mlsa_study.toml
+STUDY_BENCHES := search_af search_af_sp search_cr energy_af energy_af_sp ibias_af
+STUDY_REPORTS := doc/reports/study
+
+study:
+	@mkdir -p $(STUDY_REPORTS)
+	$(STUDY) budget --schematic --out build/study/budget > $(STUDY_REPORTS)/budget.txt
+	GLOMATCH_WIRE=build/study/wire magic -dnull -noconsole -rcfile $(MAGICRC) tools/wire_capacitance.tcl \
+	  | grep '^wire' > $(STUDY_REPORTS)/wire.txt
+	$(STUDY) $(STUDY_BENCHES) --schematic --out build/study/corners > $(STUDY_REPORTS)/corners.txt
+	$(STUDY) $(STUDY_BENCHES) --schematic --at vdd=1.08,1.32 --at temp=0,85 --out build/study/grid > $(STUDY_REPORTS)/grid.txt
+	$(STUDY) $(STUDY_BENCHES) --schematic --corner ss --at vdd=1.08 --at temp=0 --out build/study/slow_cold > $(STUDY_REPORTS)/slow_cold.txt
+	$(STUDY) $(STUDY_BENCHES) --schematic --corner ff --at vdd=1.08 --at temp=85 --out build/study/fast_hot > $(STUDY_REPORTS)/fast_hot.txt
+	$(STUDY) search_af search_af_sp search_cr ibias_af --schematic --corner tt --samples 40 --out build/study/samples > $(STUDY_REPORTS)/samples_tt.txt
+	$(STUDY) cost_af --schematic --corner tt -j 1 --out build/study/cost > $(STUDY_REPORTS)/cost.txt
+
+# Sweep M2 of the active-feedback MLSA at tt
+m2_sweep:
+	@mkdir -p $(STUDY_REPORTS)
+	tools/m2_sweep.tcl tt 2/0.13 1/0.26 0.67/0.39 0.5/0.52 0.33/0.78 4/0.13 8/0.13 > $(STUDY_REPORTS)/m2_sweep.txt
 
 clean:
 	rm -rf build
