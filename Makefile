@@ -42,7 +42,8 @@ signoff: all
 # Run the MLSA design study at schematic level
 # Takes about an hour of eight cores, so it is not part of make check.
 STUDY := signoff sim signoff/mlsa_study.toml
-STUDY_BENCHES := search_af search_af_sp search_cr energy_af energy_af_sp ibias_af
+STUDY_SEARCH := search_af search_af_sp search_cr ibias_af
+STUDY_ENERGY := energy_af energy_af_sp
 STUDY_REPORTS := doc/reports/study
 
 study:
@@ -50,11 +51,15 @@ study:
 	$(STUDY) budget --schematic --out build/study/budget > $(STUDY_REPORTS)/budget.txt
 	GLOMATCH_WIRE=build/study/wire magic -dnull -noconsole -rcfile $(MAGICRC) tools/wire_capacitance.tcl \
 	  | grep '^wire' > $(STUDY_REPORTS)/wire.txt
-	$(STUDY) $(STUDY_BENCHES) --schematic --out build/study/corners > $(STUDY_REPORTS)/corners.txt
-	$(STUDY) $(STUDY_BENCHES) --schematic --at vdd=1.08,1.32 --at temp=0,85 --out build/study/grid > $(STUDY_REPORTS)/grid.txt
-	$(STUDY) $(STUDY_BENCHES) --schematic --corner ss --at vdd=1.08 --at temp=0 --out build/study/slow_cold > $(STUDY_REPORTS)/slow_cold.txt
-	$(STUDY) $(STUDY_BENCHES) --schematic --corner ff --at vdd=1.08 --at temp=85 --out build/study/fast_hot > $(STUDY_REPORTS)/fast_hot.txt
-	$(STUDY) search_af search_af_sp search_cr ibias_af --schematic --corner tt --samples 40 --out build/study/samples > $(STUDY_REPORTS)/samples_tt.txt
+	$(STUDY) $(STUDY_SEARCH) --schematic --out build/study/corners > $(STUDY_REPORTS)/corners_search.txt
+	$(STUDY) $(STUDY_SEARCH) --schematic --at vdd=1.08,1.32 --at temp=0,85 --out build/study/grid > $(STUDY_REPORTS)/grid_search.txt
+	$(STUDY) $(STUDY_SEARCH) --schematic --corner ss --at vdd=1.08 --at temp=0 --out build/study/slow_cold > $(STUDY_REPORTS)/slow_cold_search.txt
+	$(STUDY) $(STUDY_SEARCH) --schematic --corner ff --at vdd=1.08 --at temp=85 --out build/study/fast_hot > $(STUDY_REPORTS)/fast_hot_search.txt
+	$(STUDY) $(STUDY_SEARCH) --schematic --corner tt --samples 40 --out build/study/samples > $(STUDY_REPORTS)/samples_tt.txt
+	$(STUDY) $(STUDY_ENERGY) --schematic --out build/study/corners_energy > $(STUDY_REPORTS)/corners_energy.txt
+	$(STUDY) $(STUDY_ENERGY) --schematic --at vdd=1.08,1.32 --at temp=0,85 --out build/study/grid_energy > $(STUDY_REPORTS)/grid_energy.txt
+	$(STUDY) $(STUDY_ENERGY) --schematic --corner ss --at vdd=1.08 --at temp=0 --out build/study/slow_cold_energy > $(STUDY_REPORTS)/slow_cold_energy.txt
+	$(STUDY) $(STUDY_ENERGY) --schematic --corner ff --at vdd=1.08 --at temp=85 --out build/study/fast_hot_energy > $(STUDY_REPORTS)/fast_hot_energy.txt
 	$(STUDY) cost_af --schematic --corner tt -j 1 --out build/study/cost > $(STUDY_REPORTS)/cost.txt
 
 # Sweep M2 of the active-feedback MLSA at tt

@@ -2,7 +2,7 @@
 
 glomatch is a Tcl library of Magic layout generators for matched analog structures on the IHP SG13G2 open PDK, and the ternary CAM blocks that are built from them. Every cell has a hand-written SPICE netlist in `cells/`, a layout script in `layout/` that calls the library, and ngspice testbenches in `benches/`.
 
-This release holds the four generators of release 1 (mirror, common-centroid pair, matched array and guard ring) and thirteen cells drawn with them. The TCAM core block is not built yet. Everything that is not built or not met is listed in `signoff/pending`.
+This release holds the four generators of release 1 (mirror, common-centroid pair, matched array and guard ring) and thirteen cells drawn with them, and the schematic design study of the match-line sense amplifier that the TCAM core block will use. The core block itself is not laid out yet. Everything that is not built or not met is listed in `signoff/pending`.
 
 ## Setting up
 
@@ -73,19 +73,30 @@ Every row of devices ends in a dummy at each end. LVS cannot see a missing dummy
 
 The hand estimate of the mirror's sigma over mean at tt, 0.008, taken from a 1:1 mirror of the same unit, is low. The sign-off run gives 0.0111 at tt, and a run of the same bench on the schematic (`signoff sim signoff/primitives.toml mirror --corner tt --schematic --samples 40`) gave 0.0100, so the difference does not come from the layout. The pair's offset is compared with its Pelgrom estimate in `doc/primitives.rst`, and the mirror's corner crossings are in `doc/corner_study.rst`.
 
+## MLSA design study
+
+The sense amplifier of the core block is settled at schematic level before any of it is drawn. `doc/mlsa_study.rst` holds the study: the hand budget, the results of the active-feedback candidate, its variant with feedback into SP and the conventional reference over the corners, the crossings and 40 mismatch samples, the chosen topology and sizes, and the behaviour of the planted M2 faults. Its hand netlists are in `cells/`, and its configuration `signoff/mlsa_study.toml` serves `signoff sim --schematic` only.
+
+```
+make study      # every study run, about an hour on eight cores; writes doc/reports/study/
+make m2_sweep   # the M2 size sweep of the planted faults
+```
+
+The study's benches print the figures of the specification's search and energy rows, and the meter tests in `tests/` check each kind of figure against a hand calculation on a small known circuit. `make check` runs those tests, not the study itself.
+
 ## Tests
 
-`make check` first runs `tclsh tests/run.tcl`, which runs every tcltest suite in `tests/` with tclsh and every suite in `tests/magic/` inside Magic, and ends with a line `N passed, N failed`. The suites cover every parameter check of the four generators, the common-centroid order of the mirror's units, the reader of the kit generator's cell files, the structure check on clean cells and on cells drawn by deliberately damaged generators, and the formulas of the mirror and pair testbenches against hand calculations on circuits of known currents.
+`make check` first runs `tclsh tests/run.tcl`, which runs every tcltest suite in `tests/` with tclsh and every suite in `tests/magic/` inside Magic, and ends with a line `N passed, N failed`. The suites cover every parameter check of the four generators, the common-centroid order of the mirror's units, the reader of the kit generator's cell files, the structure check on clean cells and on cells drawn by deliberately damaged generators, the formulas of every testbench against hand calculations on small known circuits, and the study's netlist and stimulus writers.
 
 ## Repository layout
 
 | Folder | Contents |
 |---|---|
 | `lib/glomatch/` | the Tcl package, with the device wrapper and the four generators |
-| `cells/` | hand-written netlists, the schematics that LVS compares against |
+| `cells/` | hand-written netlists, the schematics that LVS compares against, and the study netlists that `tools/study_netlist.tcl` writes |
 | `layout/` | one Magic script per cell |
 | `benches/` | ngspice testbenches |
 | `signoff/` | sign-off configuration, the locked limits and the pending list |
-| `tools/` | the Magic batch driver that draws, writes and extracts one cell, and the structure check |
+| `tools/` | the Magic batch driver that draws, writes and extracts one cell, the structure check, and the study's netlist, stimulus, wire and sweep scripts |
 | `tests/` | tcltest suites, with `cases/` for inputs written here, `fixtures/` for files from elsewhere and `faults/` for the deliberate test bugs that sign-off plants |
-| `doc/` | the generator guide, the corner study, the design review table and run reports |
+| `doc/` | the generator guide, the corner study, the MLSA study, the design review table and run reports |
