@@ -14,7 +14,7 @@ namespace eval meter {
     variable bench   [file join $root benches energy_af.sp]
     variable rundir  [file join $root build tests energy_meter]
     variable supply  1.2
-    variable figures {ratio_k1 sense_time_ns energy_k1_fj reference_energy_fj reference_runs}
+    variable figures {ratio_k1 sense_time_ns energy_k1_fj reference_energy_fj reference_runs reference_ibias_ua}
     variable energy_tol 1e-3
     variable floor_fj   1e-3
     variable time_tol   1e-4
@@ -249,10 +249,12 @@ proc meter::load_capacitance {parts load sense_time} {
 # Stop within 1 % or after three runs; scale ibias_ref by reference_time/active_time after the
 # first run, then step along the secant of the last two runs.
 proc meter::reference_runs {parts active_time} {
+    variable last_current
     set current [dict get $parts ibias_ref]
     set times {}
     set currents {}
     for {set run 1} {$run <= 3} {incr run} {
+        set last_current $current
         set reference_time [expr {[dict get $parts offset] + [dict get $parts charge]/$current}]
         lappend times $reference_time
         lappend currents $current
@@ -281,6 +283,7 @@ proc meter::hand_values {parts} {
     set active_time [expr {$active_time*1e-12}]
 
     # Pick the sense time the reference energy is read at
+    variable last_current
     set times [reference_runs $parts $active_time]
     set at $active_time
     if {[llength $times] == 1} {set at [lindex $times 0]}
@@ -290,7 +293,7 @@ proc meter::hand_values {parts} {
     set reference [block_energy $parts vml_ref vsa_ref $at]
     dict create ratio_k1 [expr {$active/$reference}] sense_time_ns [expr {$active_time*1e9}] \
         energy_k1_fj [expr {$active*1e15}] reference_energy_fj [expr {$reference*1e15}] \
-        reference_runs [llength $times]
+        reference_runs [llength $times] reference_ibias_ua [expr {$last_current*1e6}]
 }
 
 # Running ngspice
@@ -368,6 +371,7 @@ proc meter::failure {name parts} {
 
 # Check figures against hand values
 # Take energies and the ratio within 0.1 % (with a 0.001 fJ floor), times within 0.1 ps, runs exactly.
+# Take the last reference current within 1e-5, since the block carries it as a six-digit string.
 proc meter::check {got want} {
     variable energy_tol
     variable floor_fj
@@ -377,6 +381,7 @@ proc meter::check {got want} {
         set reading [dict get $got $name]
         switch -- $name {
             reference_runs {set ok [expr {$reading == $value}]}
+            reference_ibias_ua {set ok [expr {abs($reading - $value) <= 1e-5*abs($value)}]}
             sense_time_ns {set ok [expr {abs($reading - $value) <= $time_tol}]}
             default {set ok [expr {abs($reading - $value) <= max($energy_tol*abs($value), $floor_fj)}]}
         }
