@@ -41,6 +41,7 @@ signoff: all
 
 # Run the MLSA design study at schematic level
 # Takes about an hour of eight cores, so it is not part of make check.
+# The grid holds the crossings slow-cold and fast-hot at low supply, so only the search set repeats them.
 STUDY := signoff sim signoff/mlsa_study.toml
 STUDY_SEARCH := search_af search_af_sp search_cr ibias_af
 STUDY_ENERGY := energy_af energy_af_sp
@@ -58,9 +59,8 @@ study:
 	$(STUDY) $(STUDY_SEARCH) --schematic --corner tt --samples 40 --out build/study/samples > $(STUDY_REPORTS)/samples_tt.txt
 	$(STUDY) $(STUDY_ENERGY) --schematic --out build/study/corners_energy > $(STUDY_REPORTS)/corners_energy.txt
 	$(STUDY) $(STUDY_ENERGY) --schematic --at vdd=1.08,1.32 --at temp=0,85 --out build/study/grid_energy > $(STUDY_REPORTS)/grid_energy.txt
-	$(STUDY) $(STUDY_ENERGY) --schematic --corner ss --at vdd=1.08 --at temp=0 --out build/study/slow_cold_energy > $(STUDY_REPORTS)/slow_cold_energy.txt
-	$(STUDY) $(STUDY_ENERGY) --schematic --corner ff --at vdd=1.08 --at temp=85 --out build/study/fast_hot_energy > $(STUDY_REPORTS)/fast_hot_energy.txt
-	$(STUDY) cost_af --schematic --corner tt -j 1 --out build/study/cost > $(STUDY_REPORTS)/cost.txt
+	/usr/bin/time -f "cost_af: cpu_seconds = %U, wall_seconds = %e" -o $(STUDY_REPORTS)/cost.txt \
+	  $(STUDY) cost_af --schematic --corner tt -j 1 --out build/study/cost > /dev/null
 
 # Sweep M2 of the active-feedback MLSA at tt
 m2_sweep:

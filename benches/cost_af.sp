@@ -39,7 +39,8 @@ Xdut VDD VDDSA 0 IBIAS IFB PD EN SLEN KEY0 KEY1 KEY2 KEY3 KEY4 KEY5 KEY6 KEY7 KE
 .control
 set num_threads=1
 tran 20p 2.8n 0 20p
-rusage time
+let time_points = length(time)
+print time_points
 .endc
 
 .end

@@ -12,10 +12,12 @@ it wastes current that no row measures. Figures quoted from either review are
 the reviews' own estimates, not results of a run of this project. The second
 review simulated nothing.
 
-So far only the current mirror of release 1 is built. No part of the
-core block and none of its benches exist yet, so no run covers any finding
-below yet. Each finding stays on the pending list under the row named in the
-last column until its check passes.
+Release 1 built the primitives. The core block is not laid out yet, but
+the MLSA design study (``doc/mlsa_study.rst``) ran its sense amplifiers,
+bias bank and latch at schematic level on an eight-word array, and its
+benches and meter tests now cover findings 1 to 9 at that level. The checks
+on the extracted block stay on the pending list under the row named in the
+last column until they pass.
 
 Findings
 --------
@@ -38,9 +40,12 @@ Findings
      - The switches MS are placed on the supply side of MB and SF, so no node
        held at VDDML meets SP or ML (the glomatch architecture, section
        Active-feedback MLSA).
-     - The search bench fails when SP of a k = 16 word or of the dummy rises
-       above 0.3 V in the first 200 ps, at tt and at ff, 1.32 V, 85 C. Not
-       built, so nothing covers it yet. Pending row
+     - The study's search benches print ``sp_peak_mv``, the highest SP of the
+       k = 16 words and the dummy in the first 200 ps, over the grid, the
+       crossings and 40 samples at tt: at most 32.6 mV over the grid and
+       35.6 mV over the samples (``doc/reports/study/``). The meter test
+       ``tests/search_meter.test`` checks the figure on known waveforms. The
+       0.3 V check on the extracted block stays pending under
        ``tcam:spec:wrong_matches``.
    * - 2, VBIAS kick
      - The same switch edge coupled the drains of all nine MB devices onto
@@ -49,8 +54,10 @@ Findings
      - high
      - MOS decoupling on VBIAS, VFB and VRES in the bias bank, sized to keep
        the kick under 5 mV.
-     - The search bench fails when VBIAS moves by more than 5 mV. Not built, so
-       nothing covers it yet. Pending row ``tcam:spec:wrong_matches``.
+     - The study's search benches print ``vbias_kick_mv``: at most 3.6 mV with 600 um2 of decoupling
+       on VBIAS. The meter
+       test checks it with kicks up and down. The 5 mV check on the extracted
+       block stays pending under ``tcam:spec:wrong_matches``.
    * - 3, results decay after MLOFF
      - Once MLOFF shut the sources, FB recovered and MLOFF fell, so a plain
        buffer on SRCOFF turned every source back on and the results changed
@@ -58,9 +65,13 @@ Findings
      - high
      - A keeper on FB gated by MLSO and EN, and SRCOFF made a latch that MLOFF
        sets and only EN low clears.
-     - The search bench holds EN high for 20 ns after MLOFF, samples MLSO twice
-       and requires one MLOFF edge per search. Not built, so nothing covers it
-       yet. Pending row ``tcam:spec:wrong_matches``.
+     - The study's search benches hold EN high for 20 ns after MLOFF, sample
+       MLSO 200 ps after MLOFF and 100 ps before EN falls, and add one for
+       every search without exactly one MLOFF edge. ``wrong_matches`` is 0
+       over the grid and 1 in one of 40 samples at tt, which is pending as
+       ``tcam:spec:study_wrong_matches_mc``.
+       The meter test forces outputs that are right at the first sample and
+       wrong at the second, and two MLOFF edges.
    * - 4, sense time over budget
      - The first hand budget took the kit threshold as M1's decision level, but
        FB falls in time only near SP = 0.5 V. The review's estimate of t_ml0 at
@@ -70,17 +81,20 @@ Findings
        and the sizes come from a schematic study before layout (the glomatch
        architecture, section Design study).
      - The MLSA design study at schematic level, with all rows at three
-       corners, the crossings and 40 samples at tt. The study is not done, so
-       nothing covers it yet. Pending row ``glomatch:study:mlsa_topology``.
+       corners, the grid, the crossings and 40 samples at tt. ``t_ml0_ns``
+       is at most 1.410 ns over the grid and 1.492 ns over the samples.
    * - 5, match-line capacitance
      - The budget took 1.6 fF of match-line load per cell. The kit's values
        give 2.4 to 2.9 fF, so a word's match line carries 40 to 48 fF, and SP
        adds about 4 fF.
      - high
      - The budget uses 45 fF per word and 4 fF on SP.
-     - The design study compares the extracted match-line capacitance per cell
-       with the hand figure. Not done, so nothing covers it yet. Pending row
-       ``glomatch:study:mlsa_topology``.
+     - The study's ``budget`` bench and ``tools/wire_capacitance.tcl`` give
+       4.83 fF per cell at tt from the kit (2.75 fF of devices with 0.5 um
+       compare devices and 2.08 fF of minimum-spaced Metal2), above the
+       review's 2.4 to 2.9 fF, and the study netlist uses them. The
+       comparison with the extracted array waits for its layout, pending row
+       ``tcam:spec:study_match_line_load``.
    * - 6, M2 gate on VDD
      - With its gate on VDD, M2 conducts best at high supply and low
        temperature, so SP separates from ML least there. By the review's
@@ -90,9 +104,11 @@ Findings
      - M2's gate is driven by VRES from an NMOS replica in the bias bank. The
        counted overheads are kept within 0.2 of the ratio, with masters at no
        more than a quarter of an output's current and a small load current.
-     - Search and energy rows over the full V and T grid, and the design study
-       at ss and ff, 1.32 V, 0 C. Not built, so nothing covers it yet. Pending
-       rows ``tcam:spec:t_search`` and ``tcam:spec:energy_ratio``.
+     - The study's search and energy benches over the full V and T grid at
+       each corner, 1.32 V and 0 C included, with M2 on VRES from the
+       replica: t_ml0 at most 1.410 ns and the energy ratio at most
+       EAFWORST. The rows on the extracted block stay pending under
+       ``tcam:spec:t_search`` and ``tcam:spec:energy_ratio``.
    * - 7, late feedback
      - I_FB switched on with the same FB edge that flipped MLSO, so the
        feedback acted only after the decision. A current ratio taken on VDDML
@@ -101,9 +117,12 @@ Findings
      - SF grades I_FB with FB, so feedback flows well before the skewed
        inverter switches. A sense resistor RS in series with each match line
        carries the current measurement.
-     - The iml_ratio rows on RS currents, and a meter test in which the RS
-       current and the VDDML current must differ. Not built, so nothing covers
-       it yet. Pending rows ``tcam:spec:iml_ratio`` and
+     - The study's ``iml1_over_iml0`` on RS currents: at most 0.711 over the grid, but 0.936 in the worst
+       of 40 samples at tt, pending as ``tcam:spec:study_iml_ratio_mc``.
+       The meter test
+       ``tests/search_meter.test`` includes a word whose VDDML current differs
+       from its RS current, which the figure must not see. The rows on the
+       extracted block stay pending under ``tcam:spec:iml_ratio`` and
        ``tcam:spec:iml_ratio_mc``.
    * - 8, ibias bench measured leakage
      - The DC bench kept EN high, so the dummy raised MLOFF and shut every
@@ -111,8 +130,13 @@ Findings
      - high
      - A transient bench with the dummy's VDDML at 0 V. It fails unless MLOFF
        and SRCOFF stay low and the mean word current is within 10 % of nominal.
-     - The ibias rows, and a test case with the dummy's VDDML left at VDD that
-       must fail. Not built, so nothing covers it yet. Pending rows
+     - The study's ``ibias_af`` bench holds the dummy's VDDML at 0 V and fails
+       unless MLOFF and SRCOFF stay low and the mean is within 10 % of the
+       set current: 21.8 to 22.2 uA over the grid against 22 uA, and a
+       spread of at most 0.0155 over 40 samples at tt.
+       ``tests/ibias_meter.test`` makes MLOFF or SRCOFF
+       rise in the window, as a dummy left at VDD would, and the bench must
+       fail. The rows on the extracted block stay pending under
        ``tcam:spec:ibias_spread`` and ``tcam:spec:ibias_spread_mc``.
    * - 9, M2 fault cannot fail as written
      - A wider M2 lowers SP of a mismatching line, so no width makes that line
@@ -122,9 +146,12 @@ Findings
      - Fault m2_resistive (narrower, longer M2) must fail wrong_matches. Fault
        m2_widened, at a factor that keeps every output defined, must fail
        t_search. The fault as first worded stays pending with this analysis.
-     - Both fault runs, with a missing MLOFF failing the bench instead of
-       counting as a catch. Not built, so nothing covers it yet. Pending rows
-       ``glomatch:fault:m2_resistive``, ``glomatch:fault:m2_widened`` and
+     - The study's M2 sweep (``make m2_sweep``): at a third of the width and
+       three times the length, 2 wrong MLSO samples at tt, and at four times
+       the width every output right and t_ml0 1.80 ns. The search bench
+       stops with exit 1 when MLOFF never rises. The planted faults on the
+       block stay pending under ``glomatch:fault:m2_resistive``,
+       ``glomatch:fault:m2_widened`` and
        ``glomatch:fault:m2_widened_ml1_match``.
    * - 10, CI budget
      - The search run was budgeted below the measured time of a synthetic
