@@ -107,7 +107,7 @@ Findings
      - The study's search and energy benches over the full V and T grid at
        each corner, 1.32 V and 0 C included, with M2 on VRES from the
        replica: t_ml0 at most 1.410 ns and the energy ratio at most
-       EAFWORST. The rows on the extracted block stay pending under
+       0.719 (ff, 1.32 V, 85 C). The rows on the extracted block stay pending under
        ``tcam:spec:t_search`` and ``tcam:spec:energy_ratio``.
    * - 7, late feedback
      - I_FB switched on with the same FB edge that flipped MLSO, so the

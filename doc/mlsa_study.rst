@@ -149,7 +149,7 @@ The capacitances come from the kit's models through the ``budget`` bench, at tt,
    * - conducting compare stack
      - 2.43 kOhm (3.54 at ss, 1.99 at ff)
 
-A cell therefore puts 4.83 fF on its match line, and sixteen cells put 77 fF. The design review's hand figure of 2.4 to 2.9 fF per cell assumed 0.3 um compare devices and a shorter or wider-spaced wire. The MLSA side adds about 6 fF (RS, the line reset, M2's source and MF's eight drains), so C_ML is about 83 fF. SP carries M1's gate (1.7 fF), MB's drain (about 1 fF), M2's drain (about 2 fF) and its reset, about 5 fF in all.
+A cell therefore puts 4.83 fF on its match line, and sixteen cells put 77 fF. The design review's hand figure of 2.4 to 2.9 fF per cell counted 3 to 5 um of wire. Here the wire alone is 2.08 fF, nearly all of it coupling to the two neighbours at minimum spacing, and the compare devices are 0.5 um wide instead of the probe's 0.3 um. The MLSA side adds about 6 fF (RS, the line reset, M2's source and MF's eight drains), so C_ML is about 83 fF. SP carries M1's gate (1.7 fF), MB's drain (about 1 fF), M2's drain (about 2 fF) and its reset, about 5 fF in all.
 
 At tt the budget of a matching word runs as follows.
 
@@ -161,7 +161,7 @@ At tt the budget of a matching word runs as follows.
 
 The sum is 0.7 ns. The runs give 1.115 ns at tt (``corners_search.txt``), because M2 leaves the triode region gradually, so SP takes a growing share of I_BIAS well before the decision.
 
-The conventional MLSA must take its match line to M1's decision level of about 0.5 V, 83 fF times 0.5 V, 42 fC. At the same sense time, less the same 0.2 ns of switching and decision, that needs about 50 uA. The energy per k = 1 word is mostly I_BIAS times the window in both blocks, so the hand estimate of the energy ratio is 22 over 50, 0.44, before the counted overheads of VDDSA and the dummy word.
+The conventional MLSA must take its match line to M1's decision level of about 0.5 V, 83 fF times 0.5 V, 42 fC. At the same sense time, less the same 0.2 ns of switching and decision, that needs about 50 uA. The energy bench finds 62 uA at tt (15.5 uA at the reference's IBIAS, ``corners_energy.txt``). The energy per k = 1 word is mostly I_BIAS times the window in both blocks, so the hand estimate of the energy ratio is 22 over 50, 0.44, before the counted overheads of VDDSA and the dummy word. The bench gives 0.636 at tt, since those overheads are a larger share of the active block's smaller energy.
 
 Results
 -------
@@ -200,12 +200,12 @@ Each search bench runs one search of the short pattern set and holds EN high for
      - 2.087, a miss
      - 1.352
    * - energy_ratio (0.80)
-     - EAFWORST
-     - ESPWORST
+     - 0.719 (ff, 1.32 V, 85 C)
+     - 0.726 (ff, 1.32 V, 85 C)
      - 1 by definition
    * - energy_ratio_stretch (0.60)
-     - EAFSTRETCH
-     - ESPSTRETCH
+     - missed, 0.605 at best (tt, 1.08 V, 0 C)
+     - missed, 0.615 at best (tt, 1.08 V, 0 C)
      -
    * - ibias_spread (0.03), grid and corners
      - below 1e-15, since the words are equal without mismatch
@@ -250,7 +250,7 @@ Choice and margins
 
 ``mlsa_af`` is chosen. It is the only one of the two candidates whose current ratio meets the row over the grid: steering I_FB into SP (``mlsa_af_sp``) speeds SP but sends no extra current into the matching line, so its ratio stays near 2, and it also misses t_search at ss, 1.08 V, 85 C.
 
-Over the grid and the corners, ``mlsa_af`` meets every row. Its margins are 0.09 ns on t_search (1.410 against 1.5 ns), 0.039 on iml_ratio (0.711 against 0.75) and ENERGYMARGIN on energy_ratio, with no wrong match. Over the 40 samples at tt it misses two rows and only just meets a third.
+Over the grid and the corners, ``mlsa_af`` meets every row. Its margins are 0.09 ns on t_search (1.410 against 1.5 ns), 0.039 on iml_ratio (0.711 against 0.75) and 0.081 on energy_ratio (0.719 against 0.80), with no wrong match. Over the 40 samples at tt it misses two rows and only just meets a third.
 
 - wrong_matches_mc: one sample reads one wrong MLSO value.
 - iml_ratio_mc: the worst sample reads 0.936.
@@ -317,9 +317,9 @@ The sweep resizes M2 of ``mlsa_af`` in a copy of the project and runs the search
      - 71
      - 519
 
-M2 must be made three times narrower and three times longer before a k = 1 line reads as a match. Both k = 1 words then match in the first sample and stay matched. At W/L a sixteenth of the drawn size, every mismatching word reads as a match. The fault ``m2_resistive`` is therefore planted at 0.67/0.39 um, where ``wrong_matches`` reads 2 at tt.
+M2 must be made three times narrower and three times longer before a k = 1 line reads as a match. At that size both k = 1 words still read right 200 ps after MLOFF, and both read as matches in the second sample, 20 ns later, so their FB crossed the inverter's threshold after the first sample and the keeper held it (a rerun of that point's deck in plain ngspice with each word's two samples printed). At a sixteenth of the drawn W/L, 12 of the 16 samples are wrong. The fault ``m2_resistive`` is therefore to be planted at 0.67/0.39 um, where ``wrong_matches`` reads 2 at tt. Its catch relies on the bench's second sample.
 
-A wider M2 lowers SP of a mismatching line (176 mV drawn, 71 mV at four times the width), so no width makes ML1 read as a match, as finding 9 of the design review says. It delays every match instead, since the line must rise further before M2 saturates. At four times the width every output is still right and t_ml0 is 1.80 ns at tt, over the specification's 1.5 ns, so ``m2_widened`` is planted at 8/0.13 um.
+A wider M2 lowers SP of a mismatching line (176 mV drawn, 71 mV at four times the width), so no width makes ML1 read as a match, as finding 9 of the design review says. It delays every match instead, since the line must rise further before M2 saturates. At four times the width every output is still right and t_ml0 is 1.80 ns at tt, over the specification's 1.5 ns, so ``m2_widened`` is to be planted at 8/0.13 um. Neither fault is planted yet, since no layout exists.
 
 Simulation cost
 ---------------
