@@ -26,7 +26,7 @@ XPFC IFB PD VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 XPFU VFB PDB VDDSA VDDSA sg13_lv_pmos w=0.5u l=0.13u
 
 * Make VRES from a replica of M2's length
-* The replica carries a quarter of I_BIAS, so VRES leads M2's own gate drive by the separation level.
+* The replica carries about a third of I_BIAS in a 0.15 um device, so VRES exceeds the gate drive that M2 needs for I_BIAS by the separation level.
 XRSP VRES VBIAS VDDSA VDDSA sg13_lv_pmos w=0.65u l=0.5u
 XRSN VRES VRES VSS VSS sg13_lv_nmos w=0.15u l=0.13u
 XRSD VRES PD VSS VSS sg13_lv_nmos w=0.3u l=0.13u

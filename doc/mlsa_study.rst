@@ -256,7 +256,7 @@ Over the grid and the corners, ``mlsa_af`` meets every row. Its margins are 0.09
 - iml_ratio_mc: the worst sample reads 0.936.
 - t_search_mc: the worst sample reads 1.492 ns, 8 ps inside the limit.
 
-Each of these is on ``signoff/pending`` with its figure. The samples spread far more than the grid points differ: the sigma of t_ml0 is 0.11 ns, of SP of the k = 1 lines 138 mV and of the dummy's margin 91 ps. The VRES replica is the main cause. Its NMOS is 0.15 by 0.13 um, so the kit's mismatch coefficient gives it a threshold sigma of about 28 mV, nearly four times M2's, and that error moves VRES, and with it the separation level of every word at once.
+The two misses are on ``signoff/pending`` with their figures. The samples spread far more than the grid points differ: the sigma of t_ml0 is 0.11 ns, of SP of the k = 1 lines 138 mV and of the dummy's margin 91 ps. The VRES replica is the main cause. Its NMOS is 0.15 by 0.13 um, so the kit's mismatch coefficient gives it a threshold sigma of about 28 mV, nearly four times M2's, and that error moves VRES, and with it the separation level of every word at once.
 
 One attempt at a fix was run on a copy of the project under ``build/replica_try``, with the replica NMOS as four parallel devices of 0.15/0.13 um fed by a PMOS four times as wide, so that its current density and VRES stay the same. The command was ``signoff sim signoff/mlsa_study.toml search_af --schematic --corner tt --samples 40`` on the same 40 samples (``replica_try_tt.txt``). It removes the wrong match, halves the spread of the sense time (worst 1.300 ns, sigma 0.062 ns) and narrows that of SP of the k = 1 lines (sigma 104 mV against 138 mV, worst onset margin 140 mV against 58 mV). The current ratio barely moves (worst 0.917, sigma 0.083). It seems to follow the dummy's margin, whose sigma only falls from 91 to 64 ps, so a larger dummy load is the next thing to try. The fix costs about 22 uA more on VDDSA, one eighth of which counts in each word's energy. It is not taken into the design yet, because the grid and energy runs would all have to be repeated, so the results above are for the 0.15 um replica.
 
