@@ -10,4 +10,6 @@ package ifneeded glomatch 0.1 [list apply {{dir} {
     source [file join $dir matched_array.tcl]
     source [file join $dir tcam.tcl]
     source [file join $dir sl_driver.tcl]
+    source [file join $dir mlsa.tcl]
+    source [file join $dir srcoff_latch.tcl]
 }} $dir]
