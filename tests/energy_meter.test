@@ -14,7 +14,8 @@ namespace eval meter {
     variable bench   [file join $root benches energy_af.sp]
     variable rundir  [file join $root build tests energy_meter]
     variable supply  1.2
-    variable figures {ratio_k1 sense_time_ns energy_k1_fj reference_energy_fj reference_runs reference_ibias_ua}
+    variable figures [list ratio_k1 sense_time_ns energy_k1_fj reference_energy_fj reference_runs \
+        reference_ibias_ua active_wrong_matches reference_wrong_matches]
     variable energy_tol 1e-3
     variable floor_fj   1e-3
     variable time_tol   1e-4
@@ -94,10 +95,15 @@ proc meter::cut_control {name before} {
 # Known loads
 
 # Format a PWL voltage source from time (ps) and value pairs
+# A time in braces is an expression in seconds, which ngspice works out again after each alterparam.
 proc meter::pwl_source {name node points} {
     set pairs {}
     foreach {time value} $points {
-        lappend pairs "${time}p $value"
+        if {[string match "\{*" $time]} {
+            lappend pairs "$time $value"
+        } else {
+            lappend pairs "${time}p $value"
+        }
     }
     return "$name $node 0 PWL([join $pairs { }])"
 }
@@ -107,11 +113,13 @@ proc meter::pwl_source {name node points} {
 # Each load is {C R plate}: C hangs from the pin through R, and its far plate falls from VDD to 0
 # from 310 ps to 810 ps for EN, so the pin's own source charges C to VDD. A C of 0 means no load.
 # The reference's sense time is offset + charge/ibias_ref after EN, so one rescale lands on the
-# active sense time when the offset is 0.
+# active sense time when the offset is 0. MLSO0 to MLSO6 of both blocks stay low and both MLSO7
+# rise, as the expected vector says, so the block samples no wrong match at 2705 ps.
 proc meter::defaults {} {
     variable supply
     set v $supply
     set parts [dict create \
+        expected {0 0 0 0 0 0 0 1} \
         en [list 0 0 300 0 310 $v 2800 $v 2810 0] \
         mlso7 [list 0 0 800 0 810 $v] \
         ibias_ref 14e-6 \
@@ -125,6 +133,8 @@ proc meter::defaults {} {
     for {set word 0} {$word < 7} {incr word} {
         dict set parts load vml$word [list [list [lindex $words $word] 100 EN]]
         dict set parts load vml_ref$word [list [list 25e-15 100 EN]]
+        dict set parts mlso$word {0 0}
+        dict set parts ref_mlso$word {0 0}
     }
     dict set parts load vml7 [list [list 500e-15 100 EN]]
     dict set parts load vml8 [list [list 160e-15 100 EN]]
@@ -174,8 +184,12 @@ proc meter::energy_deck {name parts} {
         }
     }
 
-    # Drive both sense outputs
+    # Drive the outputs of both blocks
     # Start the reference's 10 ps edge 5 ps early, so its half-supply crossing is at the set time.
+    for {set word 0} {$word < 7} {incr word} {
+        lappend lines [pwl_source Vmlso$word MLSO$word [dict get $parts mlso$word]]
+        lappend lines [pwl_source Vref_mlso$word REF_MLSO$word [dict get $parts ref_mlso$word]]
+    }
     lappend lines [pwl_source Vmlso7 MLSO7 [dict get $parts mlso7]]
     lappend lines ".param ibias_ref=[dict get $parts ibias_ref]"
     lappend lines ".param reference_start={305p - 5p + [dict get $parts offset] + [dict get $parts charge]/ibias_ref}"
@@ -194,7 +208,11 @@ proc meter::energy_deck {name parts} {
         lappend netlist $line
     }
 
-    # Add the measurements
+    # Make the pattern's expected vector, then the measurements
+    set expected [dict get $parts expected]
+    if {$expected ne ""} {
+        lappend netlist "" ".control" "compose expected values $expected" ".endc"
+    }
     set include [dict get $parts include]
     if {$include eq ""} {set include $control}
     lappend netlist "" ".include $include" "" ".end"
@@ -211,6 +229,16 @@ proc meter::sloped_reference {parts base slope} {
     dict set parts base $base
     dict set parts slope $slope
     return $parts
+}
+
+# Make an output that goes wrong in some runs only
+# Cross half supply at the 2705 ps sample plus slope*(ibias_ref - threshold), so the output is
+# high at the sample in the runs below the threshold current for a positive slope, above it for a
+# negative one.
+proc meter::tripping_output {threshold slope} {
+    variable supply
+    set start "2700p + $slope*(ibias_ref - $threshold)"
+    list 0 0 "{$start}" 0 "{$start + 10p}" $supply
 }
 
 # Hand values
@@ -396,6 +424,14 @@ proc meter::verify {name parts} {
     check [measure $name $parts] [hand_values $parts]
 }
 
+# Measure the wrong-match counts of both blocks and the reference runs they come from
+proc meter::wrong_matches {name parts} {
+    set got [measure $name $parts]
+    list active [format %g [dict get $got active_wrong_matches]] \
+        reference [format %g [dict get $got reference_wrong_matches]] \
+        runs [format %g [dict get $got reference_runs]]
+}
+
 # Tool and wiring
 
 test meter-0.1 {ngspice is on PATH (missing ngspice fails, never skips)} -body {
@@ -425,6 +461,11 @@ test meter-0.4 {control block runs a 3.2 ns transient after each rescale} -body 
 test meter-0.5 {default known deck runs clean and prints every figure} -body {
     expr {[dict keys [meter::measure default [meter::defaults]]] eq $meter::figures}
 } -result 1
+
+test meter-0.6 {bench's pattern expects words 0 to 6 low and word 7 high} -body {
+    set pattern [file join $meter::root benches energy_pattern.inc]
+    regexp -all -inline -line {^\s*compose\s+expected\s+.*$} [meter::slurp $pattern]
+} -result {{compose expected values 0 0 0 0 0 0 0 1}}
 
 # Energy against C V^2
 
@@ -644,6 +685,110 @@ test meter-4.10 {a figure that is not a number raises an error} -body {
 test meter-4.11 {a missing simulator raises an error} -body {
     meter::run_ngspice [file join $meter::rundir no_such_deck.sp] ngspice_not_installed_x
 } -returnCodes error -result {ngspice_not_installed_x not found on PATH}
+
+test meter-4.12 {missing node REF_MLSO3 fails with no figure} -body {
+    set parts [meter::defaults]
+    dict set parts rename {REF_MLSO3 REF_MLSO3_CUT}
+    meter::failure no_ref_mlso3 $parts
+} -result {1 1 {}}
+
+test meter-4.13 {missing expected vector fails with no figure} -body {
+    set parts [meter::defaults]
+    dict set parts expected {}
+    meter::failure no_expected $parts
+} -result {1 1 {}}
+
+# Leave word 7 out of the vector, so expected[7] does not exist
+test meter-4.14 {expected vector of seven words fails with no figure} -body {
+    set parts [meter::defaults]
+    dict set parts expected {0 0 0 0 0 0 0}
+    meter::failure short_expected $parts
+} -result {1 1 {}}
+
+# Wrong matches
+
+# Keep every output right at the 2705 ps sample, 100 ps before EN falls through half supply
+test meter-5.1 {default outputs count no wrong match in either block} -body {
+    meter::wrong_matches right_outputs [meter::defaults]
+} -result {active 0 reference 0 runs 2}
+
+# Raise the reference's k = 1 word 2 at 1 ns, so a meter that swaps the blocks reads it as active
+test meter-5.2 {a reference k = 1 output that rises counts in the reference block only} -body {
+    set parts [meter::defaults]
+    dict set parts ref_mlso2 [list 0 0 1000 0 1010 $meter::supply]
+    meter::wrong_matches reference_trip $parts
+} -result {active 0 reference 1 runs 2}
+
+test meter-5.3 {an active k = 1 output that rises counts in the active block only} -body {
+    set parts [meter::defaults]
+    dict set parts mlso4 [list 0 0 1000 0 1010 $meter::supply]
+    meter::wrong_matches active_trip $parts
+} -result {active 1 reference 0 runs 2}
+
+# Drop MLSO7 at 2 ns, after it has set the sense time at 805 ps
+test meter-5.4 {a k = 0 output that falls before the sample counts} -body {
+    set v $meter::supply
+    set parts [meter::defaults]
+    dict set parts mlso7 [list 0 0 800 0 810 $v 2000 $v 2010 0]
+    meter::wrong_matches active_drop $parts
+} -result {active 1 reference 0 runs 2}
+
+# Expect word 3 to match too, with every output as in the default circuit
+test meter-5.5 {the expected vector comes from the pattern} -body {
+    set parts [meter::defaults]
+    dict set parts expected {0 0 0 1 0 0 0 1}
+    meter::wrong_matches word_three_expected $parts
+} -result {active 1 reference 1 runs 2}
+
+# Cross half supply at 2655 ps on word 3 of both blocks
+test meter-5.6 {an output wrong 50 ps before the sample counts} -body {
+    set v $meter::supply
+    set parts [meter::defaults]
+    dict set parts mlso3 [list 0 0 2650 0 2660 $v]
+    dict set parts ref_mlso3 [list 0 0 2650 0 2660 $v]
+    meter::wrong_matches before_sample $parts
+} -result {active 1 reference 1 runs 2}
+
+# Cross half supply at 2755 ps, still before EN falls
+test meter-5.7 {an output wrong 50 ps after the sample does not count} -body {
+    set v $meter::supply
+    set parts [meter::defaults]
+    dict set parts mlso3 [list 0 0 2750 0 2760 $v]
+    dict set parts ref_mlso3 [list 0 0 2750 0 2760 $v]
+    meter::wrong_matches after_sample $parts
+} -result {active 0 reference 0 runs 2}
+
+# Run at 14 uA, then 19.6 uA; trip reference word 5 below 16.8 uA, in the first run only
+test meter-5.8 {a wrong output in the first of two interpolated runs counts} -body {
+    set parts [meter::defaults]
+    dict set parts ref_mlso5 [meter::tripping_output 16.8e-6 1e-4]
+    meter::wrong_matches first_of_two $parts
+} -result {active 0 reference 1 runs 2}
+
+# Offset the reference by 200 ps, so it runs at 14, 25.2 and 28.4 uA and interpolates the last two;
+# trip reference word 5 below 19.6 uA, in the first run only
+test meter-5.9 {a wrong output in an early run whose energy is not used does not count} -body {
+    set parts [meter::defaults]
+    dict set parts offset 200e-12
+    dict set parts ref_mlso5 [meter::tripping_output 19.6e-6 1e-4]
+    meter::wrong_matches early_run $parts
+} -result {active 0 reference 0 runs 3}
+
+# Trip reference word 5 above 26.8 uA, in the last of the three runs only
+test meter-5.10 {a wrong output in the last run counts} -body {
+    set parts [meter::defaults]
+    dict set parts offset 200e-12
+    dict set parts ref_mlso5 [meter::tripping_output 26.8e-6 -1e-4]
+    meter::wrong_matches last_run $parts
+} -result {active 0 reference 1 runs 3}
+
+# Start the reference 0.9 % late, so its single run is the one used
+test meter-5.11 {a single run counts its own wrong outputs} -body {
+    set parts [meter::defaults]
+    dict set parts charge [expr {1.009*500e-12*14e-6}]
+    dict set parts ref_mlso1 [list 0 0 1000 0 1010 $meter::supply]
+    meter::wrong_matches single_run $parts
+} -result {active 0 reference 1 runs 1}
 
 # Report and exit
 set failed $::tcltest::numTests(Failed)
