@@ -9,7 +9,7 @@ CONFIGS := signoff/primitives.toml signoff/tcam.toml
 
 export OMP_NUM_THREADS := 1
 
-.PHONY: all check test structure signoff study m2_sweep clean
+.PHONY: all check test structure signoff study study_array m2_sweep clean
 
 all: $(MAGS)
 
@@ -64,6 +64,21 @@ study:
 	$(STUDY) $(STUDY_ENERGY) --schematic --at vdd=1.08,1.32 --at temp=0,85 --out build/study/grid_energy > $(STUDY_REPORTS)/grid_energy.txt
 	/usr/bin/time -f "cost_af: cpu_seconds = %U, wall_seconds = %e" -o $(STUDY_REPORTS)/cost.txt \
 	  $(STUDY) cost_af --schematic --corner tt -j 1 --out build/study/cost > /dev/null
+
+# Run the MLSA study on the drawn array
+# The benches take the array's extracted netlist, so the array is drawn first. About an hour of eight cores.
+STUDY_ARRAY := search_af_array search_cr_array
+
+study_array: build/mag/tcam_array.mag
+	@mkdir -p $(STUDY_REPORTS)
+	$(STUDY) $(STUDY_ARRAY) --out build/study/array_corners > $(STUDY_REPORTS)/array_corners_search.txt
+	$(STUDY) search_af_array --at vdd=1.08,1.32 --at temp=0,85 --out build/study/array_grid > $(STUDY_REPORTS)/array_grid_search.txt
+	for corner in tt ss ff; do \
+	  $(STUDY) search_af_array --corner $$corner --samples 40 --out build/study/array_samples_$$corner \
+	    > $(STUDY_REPORTS)/array_samples_$$corner.txt || exit 1; \
+	done
+	$(STUDY) energy_af_array --out build/study/array_corners_energy > $(STUDY_REPORTS)/array_corners_energy.txt
+	$(STUDY) energy_af_array --at vdd=1.08,1.32 --at temp=0,85 --out build/study/array_grid_energy > $(STUDY_REPORTS)/array_grid_energy.txt
 
 # Sweep M2 of the active-feedback MLSA at tt
 m2_sweep:

@@ -14,6 +14,7 @@ namespace eval study {
     variable cases    [file join $root tests cases]
     variable stimulus [file join $root tools pattern_stimulus.tcl]
     variable netlist  [file join $root tools study_netlist.tcl]
+    variable block    [file join $root tools array_block.tcl]
     variable rundir   [file join $root build tests study_tools]
     variable vdd      1.2
     variable tol      1e-9
@@ -437,6 +438,94 @@ test study-1.8 {committed cells/study_af_sp.spice equals a fresh study_netlist r
 test study-1.9 {committed cells/study_cr.spice equals a fresh study_netlist run} -body {
     study::compare [file join [study::fresh_netlists] study_cr.spice] [file join $study::root cells study_cr.spice]
 } -result same
+
+test study-1.10 {committed benches/search_pattern_array.inc equals pattern_stimulus on search_short.pattern for xa/array} -body {
+    set fresh [study::fresh_include search_short.pattern search_pattern_array.inc xa/array]
+    study::compare $fresh [file join $study::root benches search_pattern_array.inc]
+} -result same
+
+test study-1.11 {committed benches/energy_pattern_array.inc equals pattern_stimulus on energy_k1.pattern for xa/array and xref_a/array} -body {
+    set fresh [study::fresh_include energy_k1.pattern energy_pattern_array.inc xa/array xref_a/array]
+    study::compare $fresh [file join $study::root benches energy_pattern_array.inc]
+} -result same
+
+# Run the block writer into a folder once
+proc study::fresh_blocks {} {
+    variable rundir
+    variable block
+    variable block_folder
+    if {[info exists block_folder]} {
+        return $block_folder
+    }
+    set folder [file join $rundir blocks]
+    file delete -force $folder
+    file mkdir $folder
+    lassign [run_tool $block $folder] status out message
+    if {$status != 0} {
+        error "array_block failed: $message"
+    }
+    puts $out
+    set block_folder $folder
+    return $folder
+}
+
+test study-1.12 {array_block writes exactly its three includes into a given folder} -body {
+    lsort [glob -nocomplain -tails -directory [study::fresh_blocks] *]
+} -result {block_af.inc block_cr.inc block_cr_ref.inc}
+
+foreach {number name} {13 block_af.inc 14 block_cr.inc 15 block_cr_ref.inc} {
+    test study-1.$number "committed benches/$name equals a fresh array_block run" -body {
+        study::compare [file join [study::fresh_blocks] $name] [file join $study::root benches $name]
+    } -result same
+}
+
+# Array form of the stimulus and the block includes
+
+test study-1.16 {the array form names the extracted array's flat storage nodes of word 3, column 15} -body {
+    set text [study::generate stimulus_columns.pattern xa/array]
+    list [regexp -line {^\.ic v\(xa\.xw3c3_d0\)=\S+ v\(xa\.xw3c3_d0b\)=\S+ v\(xa\.xw3c3_d1\)=\S+ v\(xa\.xw3c3_d1b\)=\S+$} $text] \
+        [regexp {xa\.xw3\.x3|xa/array} $text]
+} -result {1 0}
+
+test study-1.17 {the array form keeps each bit's levels: a stored 1 in word 0, column 0 and a stored 0 in column 2} -body {
+    set text [study::generate stimulus_columns.pattern xa/array]
+    set found {}
+    foreach cell {xw0c0 xw0c2} {
+        set line [lsearch -inline [split $text \n] ".ic v(xa.${cell}_d0)=*"]
+        set levels {}
+        foreach node {d0 d0b d1 d1b} {
+            regexp [format {v\(xa\.%s_%s\)=(\S+)} $cell $node] $line -> level
+            lappend levels $level
+        }
+        lappend found [join $levels]
+    }
+    set found
+} -result {{{vdd} 0 0 {vdd}} {0 {vdd} {vdd} 0}}
+
+test study-1.18 {the active block places nine mlsa_af, one bias_bank, one latch and one array on shared nets} -body {
+    set text [study::slurp [file join [study::fresh_blocks] block_af.inc]]
+    list [regexp -all -line {^XS[0-8] ML[0-8] (MLSO[0-7]|MLOFF) EN RST SWOFF VDDML[0-8] VDDSA 0 VBIAS VFB VRES S[0-8] SP[0-8] MLS[0-8] FB[0-8] mlsa_af$} $text] \
+        [regexp -all {bias_bank\M} $text] [regexp -all {srcoff_latch} $text] [regexp -all {tcam_array} $text]
+} -result {9 1 1 1}
+
+test study-1.19 {the reference include prefixes every net but the shared supply, key, enables and ground} -body {
+    set text [study::slurp [file join [study::fresh_blocks] block_cr_ref.inc]]
+    set bare {}
+    foreach line [split $text \n] {
+        if {![regexp {^(X|\+)} $line]} continue
+        foreach item [lrange $line 1 end] {
+            if {[regexp {^(REF_|VDDML_REF|VDDSA_REF$|IBIAS_REF$|KEY[0-9]+$|SLEN$|EN$|PD$|VDD$|0$|tcam_array$|mlsa_cr$|bias_bank_cr$|srcoff_latch$)} $item]} continue
+            lappend bare $item
+        }
+    }
+    list [lsort -unique $bare] [regexp -all -line {^XREF_S[0-8] } $text]
+} -result {{} 9}
+
+test study-1.20 {array_block refuses a folder that does not exist and writes nothing} -body {
+    set folder [file join $study::rundir no_such_folder]
+    lassign [study::run_tool $study::block $folder] status out message
+    list $status [file exists $folder]
+} -result {1 0}
 
 # Expected vector and word lists
 

@@ -4,6 +4,8 @@
 # Usage: pattern_stimulus.tcl PATTERN OUTPUT INSTANCE...
 # Writes the key sources, the .ic lines that store every word in each instance,
 # and a control block that names the expected match vector and the words of each case.
+# An instance written as PATH/array is the drawn tcam_array itself, whose extracted netlist
+# is flat, so its storage nodes are PATH.xwWORDcCOLUMN_NODE.
 # A pattern that cannot be read stops the script with exit 1 and writes nothing.
 
 # Stop with a message
@@ -76,7 +78,7 @@ foreach bit [split $key ""] {
 # Store the words
 # A stored 1 is D0 = 1 and D1 = 0, a 0 is D0 = 0 and D1 = 1, an X is both 0.
 foreach instance $instances {
-    append text "\n* Store the words of $instance\n"
+    append text "\n* Store the words of [lindex [split $instance /] 0]\n"
     set word 0
     foreach bits $words {
         set column 0
@@ -86,10 +88,13 @@ foreach instance $instances {
                 0 {set levels {0 high high 0}}
                 X {set levels {0 high 0 high}}
             }
-            set cell "$instance.xw$word.x$column"
+            set cell "$instance.xw$word.x$column."
+            if {[regexp {^(.+)/array$} $instance -> path]} {
+                set cell "$path.xw${word}c${column}_"
+            }
             append text ".ic"
             foreach node {d0 d0b d1 d1b} level $levels {
-                append text " v($cell.$node)=[string map {high "\{vdd\}"} $level]"
+                append text " v($cell$node)=[string map {high "\{vdd\}"} $level]"
             }
             append text "\n"
             incr column
