@@ -8,6 +8,10 @@ namespace eval glomatch::tcam {
     variable width 2.76
     variable height 7.77
 
+    # Dummy word's extra load, total width and length in um
+    # The width sets how long MLOFF trails the slowest matching word.
+    variable dummy_load {2.4 1.0}
+
     # Match line and lower word line, bottom and top edges in um
     # The upper word line is the lower one mirrored about the match line.
     variable match_line {3.805 3.965}
@@ -463,17 +467,20 @@ proc glomatch::tcam::array {name args} {
 }
 
 # Draw the dummy word's extra load
-# A PMOS of 4 by 1 um in two fingers, gate on the match line, source, drain and well on VDD.
+# A PMOS of two fingers of 1 um length, gate on the match line, source, drain and well on VDD.
+# Its fingers grow downwards from a fixed top edge, so only the load's width moves.
 proc glomatch::tcam::draw_load {row_y right height} {
     variable match_line
+    variable dummy_load
     set x [expr {$right + 1.20}]
     set top [expr {$row_y + $height}]
+    set bottom [expr {$row_y + 6.60 - [lindex $dummy_load 0] / 2.0}]
 
     # Draw the device
-    paint_um pdiff $x [expr {$row_y + 4.60}] [expr {$x + 3.06}] [expr {$row_y + 6.60}]
+    paint_um pdiff $x $bottom [expr {$x + 3.06}] [expr {$row_y + 6.60}]
     foreach {x0 x1} {0.07 0.23 1.45 1.61 2.83 2.99} {
-        paint_um pdc [expr {$x + $x0}] [expr {$row_y + 4.67}] [expr {$x + $x1}] [expr {$row_y + 6.53}]
-        paint_um metal1 [expr {$x + $x0 - 0.05}] [expr {$row_y + 4.62}] [expr {$x + $x1 + 0.05}] $top
+        paint_um pdc [expr {$x + $x0}] [expr {$bottom + 0.07}] [expr {$x + $x1}] [expr {$row_y + 6.53}]
+        paint_um metal1 [expr {$x + $x0 - 0.05}] [expr {$bottom + 0.02}] [expr {$x + $x1 + 0.05}] $top
     }
     foreach {x0 x1} {0.34 1.34 1.72 2.72} {
         paint_um poly [expr {$x + $x0}] [expr {$row_y + 4.12}] [expr {$x + $x1}] [expr {$row_y + 6.78}]
