@@ -19,16 +19,19 @@ XPBS VBIAS PDB IBIAS VSS sg13_lv_nmos w=2u l=0.13u
 XPBC IBIAS PD VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 XPBU VBIAS PDB VDDSA VDDSA sg13_lv_pmos w=0.5u l=0.13u
 
-* Master of I_FB at an eighth of MF
-XMFM VFB VFB VDDSA VDDSA sg13_lv_pmos w=0.5u l=0.13u
+* Master of I_FB at the narrowest width
+* Its current flows for as long as PD is low, so the smallest master keeps that overhead low.
+XMFM VFB VFB VDDSA VDDSA sg13_lv_pmos w=0.15u l=0.13u
 XPFS VFB PDB IFB VSS sg13_lv_nmos w=2u l=0.13u
 XPFC IFB PD VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 XPFU VFB PDB VDDSA VDDSA sg13_lv_pmos w=0.5u l=0.13u
 
 * Make VRES from a replica of M2's length
-* The replica carries about a third of I_BIAS in a 0.15 um device, so VRES exceeds the gate drive that M2 needs for I_BIAS by the separation level.
-XRSP VRES VBIAS VDDSA VDDSA sg13_lv_pmos w=0.65u l=0.5u
-XRSN VRES VRES VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+* Four 0.15 um fingers carry about 1.1 times I_BIAS at the current density of the first single finger, so VRES
+* exceeds the gate drive that M2 needs for I_BIAS by the separation level. The single finger's threshold
+* mismatch moved VRES of every word at once and gave wrong matches over the samples.
+XRSP VRES VBIAS VDDSA VDDSA sg13_lv_pmos w=2.6u l=0.5u
+XRSN VRES VRES VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=4
 XRSD VRES PD VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 
 * Decouple the bias lines

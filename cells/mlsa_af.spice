@@ -14,7 +14,7 @@ XSF XF FB XS VDDML sg13_lv_pmos w=6u l=0.13u
 XMF MLS VFB XF VDDSA sg13_lv_pmos w=4u l=0.13u ng=8
 
 * Separate the sense node from the match line
-XM2 SP VRES MLS VSS sg13_lv_nmos w=2u l=0.13u
+XM2 SP VRES MLS VSS sg13_lv_nmos w=3u l=0.13u
 
 * Sense the match-line current
 XRS MLS ML VSS rsil w=0.5e-6 l=12.5e-6 b=0 m=1
