@@ -36,7 +36,7 @@ The cell is drawn in two mirrored halves. The lower half holds D0, its word line
 
 ``sl_driver`` drives one column's search lines, SL = KEY and SLEN and SLB = not KEY and SLEN, so SLEN low puts both lines at 0. It has three rows at the column pitch: the key inverter, the two NANDs with SLEN, and the two output inverters of 2 um PMOS and 1 um NMOS, each in two fingers. SL and SLB leave its top edge on the column's Metal2 tracks.
 
-``tcam_array`` places 16 drivers in the bottom row, words 0 to 7 above them and the dummy word 8 on top. Column 0 is on the left, next to where the core block places its MLSA column. The tiling bridges the match line of each word between neighbouring cells in Metal1, joins every VDD rail to a Metal2 strap at the right edge, and places the dummy word's extra load there, a 4 by 1 um PMOS gate in two fingers on the far end of ML8 with its source, drain and well on VDD. This is the load that the MLSA design study gave the dummy word so that it raises MLOFF after the slowest matching word.
+``tcam_array`` places 16 drivers in the bottom row, words 0 to 7 above them and the dummy word 8 on top. Column 0 is on the left, next to where the core block places its MLSA column. The tiling bridges the match line of each word between neighbouring cells in Metal1, joins every VDD rail to a Metal2 strap at the right edge, and places the dummy word's extra load there, a PMOS gate 2.4 um wide and 1 um long in two fingers on the far end of ML8 with its source, drain and well on VDD. The MLSA design study sized this load on the drawn array, so that the dummy word raises MLOFF after the slowest matching word over the corners and the mismatch samples.
 
 Pins
 ----
@@ -295,20 +295,20 @@ The plan's design review estimated 2.4 to 2.9 fF of match-line load per cell fro
    * - tt
      - 39.60
      - 2.475
-     - 87.85
-     - 48.25
+     - 69.00
+     - 29.40
    * - ss
      - 39.27
      - 2.454
-     - 84.88
-     - 45.61
+     - 67.13
+     - 27.86
    * - ff
      - 39.76
      - 2.485
-     - 89.75
-     - 49.99
+     - 70.15
+     - 30.39
 
-The per-word figures are in ``doc/reports/tcam_bench_figures.txt``. The per-cell figure lies inside the design review's 2.4 to 2.9 fF and about half of the study's 4.83 fF. The difference from the study is mostly the wire. The match line is 2.76 um of Metal1 per cell, far from any parallel line, where the study assumed 4.5 um between two neighbours at minimum spacing. The devices also load the line less than in the study's schematic, because the extracted netlist carries the drawn junction areas with one ML contact shared by both search devices. Word 0 reads up to 0.4 % more than word 7. The same bench on the schematic shows 0.15 %, and the cause is not known. The dummy word carries 2.2 times a word's load. The study sized the sense amplifier for the larger load per cell, so its search times and its dummy margin have to be run again on the extracted array once the MLSA column is drawn.
+The per-word figures are in ``doc/reports/tcam_bench_figures.txt``. The per-cell figure lies inside the design review's 2.4 to 2.9 fF and about half of the study's 4.83 fF. The difference from the study is mostly the wire. The match line is 2.76 um of Metal1 per cell, far from any parallel line, where the study assumed 4.5 um between two neighbours at minimum spacing. The devices also load the line less than in the study's schematic, because the extracted netlist carries the drawn junction areas with one ML contact shared by both search devices. Word 0 reads up to 0.4 % more than word 7. The same bench on the schematic shows 0.15 %, and the cause is not known. The dummy word carries 1.75 times a word's load. The MLSA design study re-sized the sense amplifier and the dummy word's load beside this extracted array (MLSA design study, Load of the drawn array).
 
 Other wire loads
 ----------------

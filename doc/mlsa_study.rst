@@ -1,20 +1,20 @@
 MLSA design study
 =================
 
-This study settles the match-line sense amplifier (MLSA) of the core block at schematic level, before any of it is laid out. It compares three sense amplifiers on the same eight-word array with its dummy word, bias bank and shut-off latch.
+This study settles the match-line sense amplifier (MLSA) of the core block before the block is laid out. It compares three sense amplifiers on the same eight-word array with its dummy word, bias bank and shut-off latch, first on a lumped match line and then beside the drawn array's extracted netlist. The sizes come from the drawn array.
 
 - ``mlsa_af``, the active-feedback candidate. I_FB enters the match-line side of M2 through SF and MF.
 - ``mlsa_af_sp``, the variant that steers I_FB into SP, the sense side of M2.
 - ``mlsa_cr``, the conventional current-race MLSA, which is the energy reference.
 
-The study chooses ``mlsa_af``. Every figure below names the run that made it, and the full output of each run is kept in ``doc/reports/study/``.
+The study chooses ``mlsa_af``. Every figure below names the run that made it, and the full output of each run is kept in ``doc/reports/study/``. On the drawn array ``mlsa_af`` meets the search rows over the grid and over 40 samples at each corner, and misses the energy row (Energy on the drawn array).
 
 Chosen design
 -------------
 
 A search starts when EN rises. The latch ``srcoff_latch`` then drives SWOFF low, which closes the supply-side switches MS of every word, and one gate delay later RST releases the resets. MB (in the bias bank) feeds I_BIAS into SP, and M2, whose gate sits on VRES, passes it into the match line through the sense resistor RS. A matching line (ML0) has no path to VSS, so it rises until M2 leaves the triode region. SP then separates from the line and rises quickly, M1 pulls FB down, SF opens gradually and MF adds I_FB to the line. When FB crosses the low threshold of the output inverter, MLSO rises and the keeper holds FB low. A mismatching line is held near VSS by its compare stacks, M2 stays in the triode region, SP stays low and FB stays high.
 
-The dummy word always matches and carries an extra 4 um by 1 um PMOS gate on its far end, so it decides last. Its MLSO is MLOFF, which sets SRCOFF. SRCOFF opens every switch and, through RST, grounds ML, MLS and SP of every word, while each word's keeper holds its result until EN falls.
+The dummy word always matches and carries an extra PMOS gate of 2.4 by 1 um on its far end, so it decides last. Its MLSO is MLOFF, which sets SRCOFF. SRCOFF opens every switch and, through RST, grounds ML, MLS and SP of every word, while each word's keeper holds its result until EN falls.
 
 .. list-table:: Devices of ``mlsa_af``
    :header-rows: 1
@@ -40,7 +40,7 @@ The dummy word always matches and carries an extra 4 um by 1 um PMOS gate on its
      - SF to MLS, gate VFB
      - I_FB source
    * - M2
-     - NMOS 2/0.13
+     - NMOS 3/0.13, 3 fingers
      - SP to MLS, gate VRES
      - separates the sense node from the line
    * - RS
@@ -74,14 +74,18 @@ The dummy word always matches and carries an extra 4 um by 1 um PMOS gate on its
 
 The TCAM cell ``tcam_cell`` holds two 6T storage cells (pull-down 0.3, access 0.2 and pull-up 0.15 by 0.13 um) and two compare stacks of a 0.5 um search-line device on ML above a 0.8 um data device. The plan's probe used 0.3 and 0.6 um. The wider stack halves the level at which a mismatching line sits, which the margin of M1 against SP of that line needs at ff and 1.08 V.
 
-The bias bank takes 5.5 uA at IBIAS and 17.5 uA at IFB. Its I_BIAS master is a quarter of a word's MB and has a quarter-size copy of the source switch above it, so that each word carries 22 uA. The I_FB master is an eighth of MF, so I_FB is 140 uA. VRES comes from a 0.15/0.13 um NMOS diode, of M2's length, that a 0.65/0.5 um PMOS on VBIAS feeds with about 7 uA. VBIAS carries 600 um2 of PMOS decoupling, VFB 200 um2 and VRES 100 um2 of NMOS. PD opens the reference pins, clamps them to VSS, pulls VBIAS and VFB to VDDSA and grounds VRES. The load M3 takes its gate from VBIAS, so no separate VLOAD line is needed.
+The bias bank takes 5 uA at IBIAS and 15 uA at IFB. Its I_BIAS master is a quarter of a word's MB and has a quarter-size copy of the source switch above it, so that each word carries 20 uA. The I_FB master is a single PMOS of 0.15/0.13 um, the narrowest the kit allows, so that its current, which flows whenever PD is low, stays small. With 15 uA at IFB, MF carries about 260 uA into a line at 0.3 V at tt (a DC run of the master and MF alone). VRES comes from an NMOS diode of M2's length in four fingers of 0.15/0.13 um, which a 2.6/0.5 um PMOS on VBIAS feeds with about 23 uA. VBIAS carries 600 um2 of PMOS decoupling, VFB 200 um2 and VRES 100 um2 of NMOS. PD opens the reference pins, clamps them to VSS, pulls VBIAS and VFB to VDDSA and grounds VRES. The load M3 takes its gate from VBIAS, so no separate VLOAD line is needed.
+
+The sizes that changed from the first sizing on the lumped line are M2 (2/0.13 before), the replica (one 0.15/0.13 um finger fed by 0.65/0.5 um before), the I_FB master (0.5/0.13 before, an eighth of MF), the dummy word's extra load (4 by 1 um before) and the pin currents (5.5 uA at IBIAS and 17.5 uA at IFB before). The section Attempts on the misses gives the reason for each.
 
 ``mlsa_cr`` has the same switch, RS, M1, load, inverter, keeper, resets and latch, with M1 on the match line and no M2, SF or MF. Its bank ``bias_bank_cr`` has the same MB array and master, and no feedback master or replica.
 
 Running the study
 -----------------
 
-The study's configuration ``signoff/mlsa_study.toml`` lists the cells and benches for ``signoff sim --schematic`` only, since no cell of it has a layout yet. ``make study`` runs the study runs listed below and writes their output to ``doc/reports/study/``. ``make m2_sweep`` runs the M2 sweep. The last run of the table, on a changed copy of the project, is not part of either.
+The study's configuration ``signoff/mlsa_study.toml`` lists the cells and benches for ``signoff sim`` only. Its lumped benches run with ``--schematic``. Its array benches run without it and take the drawn array's extracted netlist, so ``make study_array`` draws the array first. ``make study`` runs the lumped runs listed below, ``make study_array`` the array runs, and both write their output to ``doc/reports/study/``. ``make m2_sweep`` runs the M2 sweep. The runs on changed copies of the project are part of none of them.
+
+The lumped runs were made with the first sizes (M2 2/0.13 um, the single-finger replica, the I_FB master at an eighth of MF, the 4 by 1 um dummy load), and the lumped study netlists place the same MLSA, bank and latch cells as the array benches. A rerun of ``make study`` therefore gives other figures than the reports below.
 
 .. list-table:: Study runs
    :header-rows: 1
@@ -113,6 +117,24 @@ The study's configuration ``signoff/mlsa_study.toml`` lists the cells and benche
    * - ``replica_try_tt.txt``
      - ``search_af --schematic --corner tt --samples 40`` on a copy with a larger replica
 
+.. list-table:: Array runs
+   :header-rows: 1
+
+   * - Report
+     - Command (``signoff sim signoff/mlsa_study.toml`` ...)
+   * - ``array_corners_search.txt``
+     - ``search_af_array search_cr_array``, at tt, ss and ff
+   * - ``array_grid_search.txt``
+     - ``search_af_array --at vdd=1.08,1.32 --at temp=0,85``
+   * - ``array_samples_tt.txt``, ``_ss``, ``_ff``
+     - ``search_af_array --corner CORNER --samples 40``
+   * - ``array_corners_energy.txt``
+     - ``energy_af_array``, at tt, ss and ff
+   * - ``array_grid_energy.txt``
+     - ``energy_af_array --at vdd=1.08,1.32 --at temp=0,85``
+   * - ``array_attempts.txt``
+     - the sweeps and attempts of the re-sizing, on changed copies of the project (Attempts on the misses)
+
 The search set is ``search_af``, ``search_af_sp``, ``search_cr`` and ``ibias_af``. The energy benches run both an active block and the reference, and the grid holds the crossings, so they are not run again there. A first run of the energy benches side by side with the others hit signoff's 30 minute limit per run on the loaded machine, so the study's configuration now allows 120 minutes.
 
 Study netlist
@@ -123,6 +145,13 @@ Study netlist
 The wire of each cell is a lumped model, 2.08 fF and 1.98 Ohm on the match line and 1.6 fF on each search line. The match line is taken as 4.5 um of minimum-width Metal2 per cell, with a Metal2 neighbour at minimum spacing on each side, which is the planned cell width. ``tools/wire_capacitance.tcl`` draws that wire in Magic and extracts it with the kit's rules, and gets 0.462 fF per um (``wire.txt``). The resistance is the kit's 88 mOhm per square of Metal2. A search line is taken as 3.5 um of the same wire per cell.
 
 The search benches store the short pattern set of ``tests/cases/search_short.pattern`` with ``.ic`` on the storage nodes. It holds two words at k = 0 (one all X), two at k = 1 with the mismatch in the column nearest and farthest from the MLSA, two at k = 2 and two at k = 16. ``tools/pattern_stimulus.tcl`` turns a pattern into the bench's key sources, ``.ic`` lines and expected match vector.
+
+Load of the drawn array
+-----------------------
+
+The first sizing used a lumped match line of 4.83 fF per cell. The drawn array's ``mlcap`` bench measures 2.45 to 2.49 fF per cell over 0.1 to 0.5 V, about half, so every size was set again on the drawn array. The array benches place the drawn ``tcam_array`` at the top level of the testbench, beside the schematic MLSAs, bank and latch, and ``signoff sim`` without ``--schematic`` then takes the array's extracted netlist (the configuration names only the array's layout). The match line therefore carries the extracted wire and device capacitance at every level it passes through, including 0 to 0.2 V, where a matching line of ``mlsa_af`` moves before it separates from SP. No lumped line stands in for it.
+
+``tools/array_block.tcl`` writes the instance lines of the two blocks (``benches/block_af.inc``, ``block_cr.inc`` and ``block_cr_ref.inc``), and ``tools/pattern_stimulus.tcl`` stores the pattern in the flat storage nodes of the extracted array when an instance is written as ``xa/array``. The search benches ``search_af_array`` and ``search_cr_array`` and the energy bench ``energy_af_array`` use them with the same control files as the lumped benches.
 
 Hand budget
 -----------
@@ -163,10 +192,149 @@ The sum is 0.7 ns. The runs give 1.115 ns at tt (``corners_search.txt``), becaus
 
 The conventional MLSA must take its match line to M1's decision level of about 0.5 V, 83 fF times 0.5 V, 42 fC. At the same sense time, less the same 0.2 ns of switching and decision, that needs about 50 uA. The energy bench finds 62 uA at tt (15.5 uA at the reference's IBIAS, ``corners_energy.txt``). The energy per k = 1 word is mostly I_BIAS times the window in both blocks, so the hand estimate of the energy ratio is 22 over 50, 0.44, before the counted overheads of VDDSA and the dummy word. The bench gives 0.636 at tt, since those overheads are a larger share of the active block's smaller energy.
 
-Results
--------
+On the drawn array a matching line carries 39.6 fF of array at tt (``mlcap`` in the array's sign-off) and about 6 fF of the MLSA, about 46 fF. SP carries about 6 fF with M2 at 3 um. At 20 uA the line reaches 0.1 V after 0.23 ns, SP rises by 0.45 V in 0.14 ns, and with 0.2 ns of switching and decision the hand sum is 0.57 ns at tt. The runs give 1.07 ns (``array_corners_search.txt``), for the same reason as on the lumped line. The reference must take its line to M1's trip level of about 0.45 V, 21 fC, which at 1.07 ns less 0.2 ns needs about 24 uA by hand. Its search at 20 uA takes 1.66 ns, so it needs more, about 35 uA, by the same gradual trip.
 
-Each search bench runs one search of the short pattern set and holds EN high for 20 ns after MLOFF. The rows' conditions are those of the specification: every combination of 1.08 V and 1.32 V with 0 C and 85 C at tt, ss and ff (the grid, which holds the crossings slow-cold and fast-hot at low supply), the three corners of the list, and 40 fixed mismatch samples at tt. The grid and the corners run with ``grid_search.txt`` and ``corners_search.txt``, the samples with ``samples_tt.txt`` and the energy with ``corners_energy.txt`` and ``grid_energy.txt``. The separate crossing runs (``slow_cold_search.txt``, ``fast_hot_search.txt``) give the same figures as the grid's points.
+Results on the drawn array
+--------------------------
+
+These are the chosen design's figures beside the drawn array. Each search runs the short pattern set once and holds EN high for 20 ns after MLOFF, at every combination of 1.08 V and 1.32 V with 0 C and 85 C at tt, ss and ff (``array_grid_search.txt``), at the three corners of the list (``array_corners_search.txt``) and over 40 fixed mismatch samples at each corner at its own supply and temperature (``array_samples_tt.txt``, ``_ss``, ``_ff``).
+
+.. list-table:: Search rows of ``mlsa_af`` on the drawn array, worst value
+   :header-rows: 1
+
+   * - Row (limit)
+     - Grid and corners
+     - 40 samples at tt
+     - 40 samples at ss
+     - 40 samples at ff
+   * - wrong_matches (0)
+     - 0
+     - 0
+     - 0
+     - 0
+   * - t_search (1.5 ns)
+     - 1.328 (ss, 1.08 V, 85 C)
+     - 1.164
+     - 1.426
+     - 0.983
+   * - iml_ratio (0.75)
+     - 0.666 (ss, 1.08 V, 0 C)
+     - 0.636
+     - 0.713
+     - 0.634
+   * - energy_ratio (0.80)
+     - 1.051 (ff, 1.32 V, 85 C), a miss
+     - not a sampled row
+     -
+     -
+
+.. list-table:: Study figures of ``mlsa_af`` on the drawn array, worst value
+   :header-rows: 1
+
+   * - Figure
+     - Grid and corners
+     - 40 samples at tt
+     - 40 samples at ss
+     - 40 samples at ff
+   * - SP peak of the k = 16 words and the dummy in the first 200 ps (mV)
+     - 39.7 (ss, 1.08 V, 85 C)
+     - 37.5
+     - 42.8
+     - 19.2
+   * - VBIAS kick during the search (mV)
+     - 3.42 (ss, 1.08 V, 85 C)
+     - 3.12
+     - 3.50
+     - 2.89
+   * - SP of the k = 1 lines (mV)
+     - 175 (ff, 1.08 V, 85 C)
+     - 215
+     - 187
+     - 382
+   * - onset less SP of the k = 1 lines (mV)
+     - 353 (ff, 1.08 V, 85 C)
+     - 428
+     - 467
+     - 224
+   * - slowest matching line to MLOFF (ps)
+     - 190 (ff, 1.32 V, 0 C)
+     - 168
+     - 221
+     - 118
+
+Every search row holds at every point and in every sample. The thinnest margins are 74 ps on t_search_mc at ss, 0.037 on iml_ratio_mc at ss and 0.084 on iml_ratio over the grid. The dummy word raises MLOFF at least 118 ps after the slowest matching word over the samples at ff and 221 ps at ss, which covers the spread of the sense time (sigma 0.037 to 0.039 ns at the three corners) without a long idle tail. The onset margin is thinnest at ff, where a sample's SP on a k = 1 line reaches 382 mV against an onset near 600 mV. The sample sigmas of SP on the k = 1 lines are 26, 17 and 66 mV at tt, ss and ff, against 134 mV in the first sizing.
+
+The conventional reference at 5 uA at IBIAS, 20 uA per word, reads every word right at the three corners, and its slowest match takes 1.49 to 1.83 ns (``array_corners_search.txt``). The energy bench sets its current for itself and checks its outputs in the runs whose energy it uses.
+
+Attempts on the misses
+----------------------
+
+The re-sizing started from the first study's cells with new pin currents. A sweep at tt and over the grid (``array_attempts.txt``) set 5 uA at IBIAS, so 20 uA per word, where t_ml0 stays near 1.2 ns at ss and 1.08 V, and 26 uA at IFB, 208 uA per word, where the current ratio stays near 0.63 at ss, 1.08 V, 0 C. This first sizing met every search row over the grid. Over 40 samples at tt it read one wrong value, in sample 5, and its energy ratio at tt was 0.796. Each attempt below was run on a changed copy of the project, and ``array_attempts.txt`` holds every figure.
+
+.. list-table:: Attempts on the drawn array, worst of 40 samples
+   :header-rows: 1
+
+   * - Design
+     - Change
+     - Corner
+     - Wrong values
+     - t_ml0 (ns)
+     - I_ML1/I_ML0
+     - SP of ML1 (mV), sigma
+   * - first sizing
+     - M2 2/0.13, one replica finger, dummy load 4 um, 26 uA at IFB
+     - tt
+     - 1, a miss
+     - 1.116
+     - 0.622
+     - 91 to 541, 134
+   * - attempt 1
+     - replica in four fingers fed by a PMOS four times as wide
+     - tt
+     - 0
+     - 1.041
+     - 0.561
+     - 126 to 518, 110
+   * - attempt 2
+     - attempt 1 and M2 3/0.13
+     - tt, ss, ff
+     - 0, 0, 0
+     - 1.163, 1.426, 0.983
+     - 0.627, 0.804 (a miss), 0.518
+     - at most 204, 184, 379
+   * - attempt 3, chosen
+     - attempt 2, dummy load 2.4 um, I_FB master 0.15/0.13 with 15 uA at IFB
+     - tt, ss, ff
+     - see Results on the drawn array
+     -
+     -
+     -
+
+The wrong value of the first sizing is a k = 1 line whose FB fell. Its M2 had too little gate drive left above the line, so M2 saturated, SP rose to M1's trip level and the word read as a match. The decks of samples 5, 14 and 6 were run again in plain ngspice with VRES printed. In samples 5 and 14, whose k = 1 lines reached 571 and 579 mV on SP, VRES was 0.606 V. In sample 6, whose lines stayed at 101 mV, it was 0.716 V. The k = 1 lines sat at 41 to 51 mV in all three. The single 0.15/0.13 um replica finger, whose threshold mismatch moves VRES of every word at once, is therefore the device that moves this row. Attempt 1 puts the replica in four fingers at the same current density. It removes the wrong value, but SP of the k = 1 lines still spreads by 110 mV, because M2 itself works close to saturation on a k = 1 line, so its own threshold and the stack's resistance move SP steeply. Attempt 2 widens M2 to 3 um, which leaves more gate drive above the line. The spread of SP falls to 25 mV at tt. A run of M2 at 3 um with the single replica finger gives 34 mV and no wrong value, so the width of M2 does most of it.
+
+Attempt 2 misses the current ratio at ss, with 0.804 in the worst of 40 samples. At ss the search runs at 1.08 V, where MF and its two switches leave the least headroom, and a sample whose VRES and t_ml0 move late leaves a matching line less time on I_FB before MLOFF. Attempt 3 keeps both changes, narrows the dummy load to 2.4 um so that MLOFF follows the slowest matching word by about 220 to 300 ps instead of 250 to 440 ps, and raises I_FB to about 260 uA through a narrower master, whose own current stays at 15 uA. The same design with the single replica finger reads t_ml0 up to 1.498 ns and a ratio up to 0.794 over 40 samples at ss (sigma 0.054 ns and 0.042). With the four-finger replica the sigmas fall to 0.039 ns and 0.026, and every row is met at all three corners.
+
+Energy on the drawn array
+-------------------------
+
+The chosen design misses the energy row. Its ratio is 0.963 at tt and 1.051 at worst over the grid (ff, 1.32 V, 85 C, ``array_corners_energy.txt`` and ``array_grid_energy.txt``), against the specification's 0.80. The reference reads every word right in every run whose energy is used (``reference_wrong_matches`` 0 at every point).
+
+The drawn array is what moved the ratio. Its match line is about 46 fF with the MLSA's own share, half the lumped line, so the charge that a k = 1 word of the reference draws from its own VDDML halves too, while the active block's extra costs stay. The reference search at 20 uA per word (5 uA at IBIAS) takes 1.66 ns to its slowest match at tt (``array_corners_search.txt``), so at the active block's 1.07 ns it needs about 34 uA per word. The active block's own word saves the difference, about 15 to 20 fC a search. Against that it carries the bank's steady currents on VDDSA (5 uA at IBIAS, 15 uA at IFB and 23 uA in the replica, 133 fC over the 3.1 ns window, 17 fC a word after the eighth, against about 3 fC for the reference's single master), the gates of nine 6 um MSF switches that the latch charges at every MLOFF, and the dummy word's I_FB until its switches open, each counted at an eighth.
+
+A run of the first sizing at tt that integrated each counted supply shows the split (``array_attempts.txt``). A k = 1 word counted 101 fC. Its own VDDML gave 32.5 fC, an eighth of the dummy's VDDML 10.8 fC and an eighth of VDDSA 58 fC. Of VDDSA's 465 fC, about 250 fC came when MLOFF switched the sources off (the latch, its drivers and the nine words' switch gates), about 105 fC at the two EN edges and about 116 fC from the bank's steady currents.
+
+Three changes that cut the active block's costs were tried at tt on copies of the project (``array_attempts.txt``).
+
+- MSF and SF at 2 um instead of 6 um, with the lighter dummy load (v5): 0.748 at tt with 17.5 uA at IFB and the first master, but the current ratio reads 0.72 to 1.19 over the grid, because the narrow switches throttle I_FB.
+- MSF at 3 um and the narrow I_FB master (v6): 0.777 at tt with 7.8 uA at IFB, where the current ratio reads up to 0.94 over the grid, and 0.795 with 11.2 uA, where it still reads up to 0.81.
+- The latch's drivers at half width and an I_FB master of twice the length (v8): 0.845 at tt, since the reference gains as much from the smaller latch, and the slower switching lengthens the search.
+
+The four-finger replica that the mismatch rows need adds about 0.045 (v5 against v5r, 0.779 and 0.824 at tt). A lower I_BIAS of 12 to 14 uA, which would save more of the word's own charge, slows t_ml0 to 1.41 to 1.76 ns at ss and 1.08 V (the ``low`` runs in ``array_attempts.txt``). No sizing tried reaches 0.80 while it holds the search rows over the grid and the samples. The best ratio measured on the drawn array is 0.748 at tt, by a design that misses the current ratio. The row stays on ``signoff/pending`` with this analysis. The active block's costs are per block while its saving grows with the match line, so a longer word (the 64-bit words of phase 2) or fewer shared costs (one switch for MB and SF together, a replica shared at a lower current density) are the ways to try next.
+
+Results on the lumped line
+--------------------------
+
+These results are those of the first sizing, on the lumped line. Each search bench runs one search of the short pattern set and holds EN high for 20 ns after MLOFF. The rows' conditions are those of the specification: every combination of 1.08 V and 1.32 V with 0 C and 85 C at tt, ss and ff (the grid, which holds the crossings slow-cold and fast-hot at low supply), the three corners of the list, and 40 fixed mismatch samples at tt. The grid and the corners run with ``grid_search.txt`` and ``corners_search.txt``, the samples with ``samples_tt.txt`` and the energy with ``corners_energy.txt`` and ``grid_energy.txt``. The separate crossing runs (``slow_cold_search.txt``, ``fast_hot_search.txt``) give the same figures as the grid's points.
 
 .. list-table:: Specification rows at schematic level, worst value and where
    :header-rows: 1
@@ -248,22 +416,23 @@ The feedback onset is SP of a matching line when its FB has fallen by a tenth of
 Choice and margins
 ------------------
 
-``mlsa_af`` is chosen. It is the only one of the two candidates whose current ratio meets the row over the grid: steering I_FB into SP (``mlsa_af_sp``) speeds SP but sends no extra current into the matching line, so its ratio stays near 2, and it also misses t_search at ss, 1.08 V, 85 C.
+``mlsa_af`` is chosen. On the lumped line it was the only one of the two candidates whose current ratio met the row over the grid: steering I_FB into SP (``mlsa_af_sp``) speeds SP but sends no extra current into the matching line, so its ratio stayed near 2, and it also missed t_search at ss, 1.08 V, 85 C. ``mlsa_af_sp`` was not carried onto the drawn array.
 
-Over the grid and the corners, ``mlsa_af`` meets every row. Its margins are 0.09 ns on t_search (1.410 against 1.5 ns), 0.039 on iml_ratio (0.711 against 0.75) and 0.081 on energy_ratio (0.719 against 0.80), with no wrong match. Over the 40 samples at tt it misses two rows and only just meets a third.
+On the drawn array ``mlsa_af`` meets wrong_matches, t_search and iml_ratio over the grid and their sampled rows over 40 samples at tt, ss and ff (Results on the drawn array), and misses energy_ratio (Energy on the drawn array). On the lumped line the first sizing had missed wrong_matches_mc and iml_ratio_mc over 40 samples at tt, with one wrong value and a worst ratio of 0.936 (``samples_tt.txt``). A larger replica tried there removed the wrong value but left the ratio at 0.917 (``replica_try_tt.txt``). Both misses came from the single replica finger and from M2 working close to saturation, as the attempts on the drawn array show.
 
-- wrong_matches_mc: one sample reads one wrong MLSO value.
-- iml_ratio_mc: the worst sample reads 0.936.
-- t_search_mc: the worst sample reads 1.492 ns, 8 ps inside the limit.
+The sense resistor
+------------------
 
-The two misses are on ``signoff/pending`` with their figures. The samples spread far more than the grid points differ: the sigma of t_ml0 is 0.11 ns, of SP of the k = 1 lines 138 mV and of the dummy's margin 91 ps. The VRES replica is the main cause. Its NMOS is 0.15 by 0.13 um, so the kit's mismatch coefficient gives it a threshold sigma of about 28 mV, nearly four times M2's, and that error moves VRES, and with it the separation level of every word at once.
+RS is the kit's ``rsil``, 0.5 um wide and 12.5 um long. Runs of the array benches print the warning that V(i1,c) or V(i2,c) of the resistor exceeds vmax. The kit builds ``rsil`` in ``resistors_mod.lib`` from the compact resistor model ``r3_cmc``, whose nodes i1 and i2 are the two ends of the resistor body behind its end resistances and whose node c is the third pin, here VSS. The model card does not set vmax, so the model's default of 9.9e9 V applies, and the model only prints a message when the limit is passed. It neither clamps a voltage nor changes a current.
 
-One attempt at a fix was run on a copy of the project under ``build/replica_try``, with the replica NMOS as four parallel devices of 0.15/0.13 um fed by a PMOS four times as wide, so that its current density and VRES stay the same. The command was ``signoff sim signoff/mlsa_study.toml search_af --schematic --corner tt --samples 40`` on the same 40 samples (``replica_try_tt.txt``). It removes the wrong match, halves the spread of the sense time (worst 1.300 ns, sigma 0.062 ns) and narrows that of SP of the k = 1 lines (sigma 104 mV against 138 mV, worst onset margin 140 mV against 58 mV). The current ratio barely moves (worst 0.917, sigma 0.083). It seems to follow the dummy's margin, whose sigma only falls from 91 to 64 ps, so a larger dummy load is the next thing to try. The fix costs about 22 uA more on VDDSA, one eighth of which counts in each word's energy. It is not taken into the design yet, because the grid and energy runs would all have to be repeated, so the results above are for the 0.15 um replica.
+The warning is printed only during the first iterations of the initial operating point, at unconverged node voltages above 1e50 V. It never appears at a converged point or during a transient. A copy of the same deck with vmax raised to 1e60 V prints no warning and gives the same waveforms. In a separate run of one resistor with its body at 0 V, raising both ends from 0 V to 1.0 V and 1.3 V changes the resistance by 2.9 and 3.7 ppm, which is the model's body effect, so the real match-line levels are harmless too.
+
+The resistance at tt and 27 C is 186.27 Ohm at 20 uA and at 200 uA. The kit's sheet resistance is 7.0 Ohm per square (``rsh_rsil`` in ``cornerRES.lib``) and each end adds 4.5 Ohm um over the width, 9 Ohm at 0.5 um. The drawn 25 squares therefore give 193 Ohm by hand. The model widens the body by 0.01 um twice, so it counts 24.04 squares, 168.27 Ohm plus 18 Ohm of ends, which is the simulated 186.27 Ohm. The hand figure from the drawn squares lies 3.5 % above the model. The current ratio of the search bench does not depend on RS, since RS cancels in it.
 
 Planted M2 faults
 -----------------
 
-The sweep resizes M2 of ``mlsa_af`` in a copy of the project and runs the search bench at tt (``m2_sweep.txt``).
+The sweep resizes M2 of ``mlsa_af`` in a copy of the project and runs the lumped search bench at tt (``m2_sweep.txt``). It ran with the first sizing, when M2 was 2/0.13 um. M2 is now 3/0.13 um and the line is the drawn one, so the sizes at which the two faults bite must be found again on the block, whose search bench will plant them.
 
 .. list-table:: M2 sweep at tt
    :header-rows: 1
@@ -324,20 +493,24 @@ A wider M2 lowers SP of a mismatching line (176 mV drawn, 71 mV at four times th
 Simulation cost
 ---------------
 
-One 2.5 ns search at a 20 ps maximum step on ``study_af`` took 94 s of CPU on one core of this machine (``cost.txt``). The number comes from ``/usr/bin/time`` around ``signoff sim signoff/mlsa_study.toml cost_af --schematic --corner tt -j 1``, whose bench runs only that transient, 2.8 ns from the start with EN rising at 0.3 ns, and took 651 time points. It includes loading the block's 2,712 PSP transistors, two thirds of which are the static storage devices of the 144 cells. The plan budgets 30 s for a search run of the extracted block, so the block's search bench will not fit that budget unless the run gets cheaper.
+One search of ``search_af_array`` at tt, with the drawn array's extracted netlist, took 41.7 s of CPU (``array_cost.txt``, ``/usr/bin/time`` around ``signoff sim signoff/mlsa_study.toml search_af_array --corner tt -j 1``). The run holds EN for 22.5 ns at a 100 ps step after the first 2.8 ns. No energy run was timed. Each runs both blocks, two arrays, up to three times.
+
+On the lumped line, one 2.5 ns search at a 20 ps maximum step on ``study_af`` took 94 s of CPU on one core of this machine (``cost.txt``). The number comes from ``/usr/bin/time`` around ``signoff sim signoff/mlsa_study.toml cost_af --schematic --corner tt -j 1``, whose bench runs only that transient, 2.8 ns from the start with EN rising at 0.3 ns, and took 651 time points. It includes loading the block's 2,712 PSP transistors, two thirds of which are the static storage devices of the 144 cells. The plan budgets 30 s for a search run of the extracted block, so the block's search bench will not fit that budget unless the run gets cheaper.
 
 Weaknesses
 ----------
 
 These are known and left open.
 
-- The two misses over the 40 samples at tt and the thin margin of t_search_mc, above. The study ran its samples at tt only, so the samples at ss and ff that the block's rows demand are not run.
-- The margin on t_search is 0.09 ns at ss, 1.08 V, 85 C, and the onset margin is 180 mV at ff, 1.08 V, 85 C. Raising I_BIAS speeds the search but lifts SP of the k = 1 lines, and a higher VRES does the opposite.
+- The energy row is missed on the drawn array, by 0.251 at worst (Energy on the drawn array).
+- The bank's steady currents flow whenever PD is low, also between searches: 5 uA in the I_BIAS master, 15 uA in the I_FB master and about 23 uA in the replica, all from VDDSA. The block's own idle row allows 10 uA with PD low and EN low, so the block must either raise PD between searches or share a smaller replica.
+- The thinnest search margins are at ss over the samples: 74 ps on t_search_mc and 0.037 on iml_ratio_mc. Raising I_BIAS speeds the search but raises the ratio, and more I_FB helps the ratio at a cost in energy.
+- The array benches take the array's extracted netlist but the schematics of the MLSAs, the bank and the latch. The MLSAs and the latch are drawn now, but the block that joins them to the array is not, so their wiring is not in any search run.
+- The samples ran at each corner's own supply and temperature. The crossings slow-cold and fast-hot at 1.08 V are in the grid without mismatch, and their 40-sample runs are not made.
 - Each word's bias current comes from ideal sinks at IBIAS and IFB in every bench, as the plan's testbench does, so the bias generator is not part of the study.
-- The wire is a lumped model with minimum spacing to both neighbours, so the farthest-column case differs from the nearest only by about 30 Ohm of line. The extracted array will tell how close 4.83 fF per cell is.
-- The shared supplies dominate the energy of a k = 1 word. At tt its own VDDML delivers 22 uA for the 1.37 ns to MLOFF, about 36 fJ of the 124 fJ counted (``corners_energy.txt``), so the eighths of VDDSA and of the dummy word make up most of the rest. The masters (5.5 and 17.5 uA), the replica (7 uA) and the gates of the source switches, which the latch charges at every MLOFF, are the likely share of VDDSA. No run splits it further.
-- VBIAS carries 600 um2 of decoupling to keep the kick under 5 mV, and the reference block's bank, with the same decoupling, kicks 6.4 to 8.4 mV at its higher current in its search runs.
-- The reference's own search runs use 28 uA at IBIAS, about 1.8 times the current that matches the active block's sense time, so their wrong matches at ss, 1.08 V, 0 C say little about the reference at its matched current.
-- No layout exists, so the MLSA's area row is not measured. Its three wide devices (MSF and SF at 6 um, MF at 4 um) and RS (0.5 by 12.5 um) make the 30 um2 stretch goal unlikely.
+- The reference's search bench runs at 5 uA at IBIAS, which is slower than the active block (1.66 ns at tt). The energy bench finds the reference's current for itself and checks its outputs there, so the search bench's figures of the reference are only a record.
+- The M2 faults' sizes come from the lumped line and the first M2 of 2 um.
+- The lumped study's reports belong to the first sizing. ``make study`` now runs the lumped benches with the new cells and gives other figures.
+- ``mlsa_af`` and ``mlsa_cr`` are drawn 16.4 by 7.77 um, 128.65 um2 in sign-off's figure, against the 30 um2 stretch goal. RS, 12.5 um long, sets most of the width, and the cell keeps about 2 um free so that M2 can grow to eight fingers for the widened-M2 fault.
 - The load M3 takes its gate from VBIAS instead of a separate VLOAD line, which the plan's pin list still names.
 - The energy bench runs the active block again with each run of the reference, which doubles its cost.

@@ -481,7 +481,7 @@ foreach {number name} {13 block_af.inc 14 block_cr.inc 15 block_cr_ref.inc} {
 
 # Array form of the stimulus and the block includes
 
-test study-1.16 {the array form names the extracted array's flat storage nodes of word 3, column 15} -body {
+test study-1.16 {the array form names the extracted array's flat storage nodes of word 3, column 3} -body {
     set text [study::generate stimulus_columns.pattern xa/array]
     list [regexp -line {^\.ic v\(xa\.xw3c3_d0\)=\S+ v\(xa\.xw3c3_d0b\)=\S+ v\(xa\.xw3c3_d1\)=\S+ v\(xa\.xw3c3_d1b\)=\S+$} $text] \
         [regexp {xa\.xw3\.x3|xa/array} $text]

@@ -2,7 +2,7 @@
 
 glomatch is a Tcl library of Magic layout generators for matched analog structures on the IHP SG13G2 open PDK, and the ternary CAM blocks that are built from them. Every cell has a hand-written SPICE netlist in `cells/`, a layout script in `layout/` that calls the library, and ngspice testbenches in `benches/`.
 
-This release holds the four generators of release 1 (mirror, common-centroid pair, matched array and guard ring) and thirteen cells drawn with them, the schematic design study of the match-line sense amplifier that the TCAM core block will use, and the TCAM array of that block: the storage-and-compare cell, the dummy cell, the search-line driver and the tiled array of eight words and a dummy word. The sense amplifiers, the bias bank and the block itself are not laid out yet. Everything that is not built or not met is listed in `signoff/pending`.
+This release holds the four generators of release 1 (mirror, common-centroid pair, matched array and guard ring) and thirteen cells drawn with them, the design study of the match-line sense amplifier that the TCAM core block uses, the TCAM array of that block (the storage-and-compare cell, the dummy cell, the search-line driver and the tiled array of eight words and a dummy word), and the cells of its MLSA column: the active-feedback and the conventional sense amplifier and the source shut-off latch. The bias bank and the block itself are not laid out yet. Everything that is not built or not met is listed in `signoff/pending`.
 
 ## Setting up
 
@@ -80,13 +80,18 @@ The hand estimate of the mirror's sigma over mean at tt, 0.008, taken from a 1:1
 
 `signoff/tcam.toml` signs off the array's cells and the array itself, and runs the project's own benches on their extracted netlists: storage write and read of the cell over the grid and over mismatch samples, write and read back of every word of the array, the level of a conducting compare stack, the match-line capacitance of each word and the search-line edges. The specification's rows of the core block stay open in `signoff/pending` until the block exists.
 
+## MLSA column
+
+`glomatch::mlsa::active`, `glomatch::mlsa::conventional` and `glomatch::srcoff_latch` draw `mlsa_af`, `mlsa_cr` and `srcoff_latch`. Each MLSA is one word row high, so the block stacks one per word beside the array, with the shared nets on Metal2 tracks that abut from row to row and the word's own nets on Metal3 at the left edge. `doc/mlsa_column.rst` is their guide, with the port positions and the tiling rules. `signoff/tcam.toml` checks all three in DRC, LVS and extraction.
+
 ## MLSA design study
 
-The sense amplifier of the core block is settled at schematic level before any of it is drawn. `doc/mlsa_study.rst` holds the study: the hand budget, the results of the active-feedback candidate, its variant with feedback into SP and the conventional reference over the corners, the crossings and 40 mismatch samples, the chosen topology and sizes, and the behaviour of the planted M2 faults. Its hand netlists are in `cells/`, and its configuration `signoff/mlsa_study.toml` serves `signoff sim --schematic` only.
+The sense amplifier of the core block is settled before the block is drawn. `doc/mlsa_study.rst` holds the study: the hand budget, the first sizing on a lumped match line, the re-sizing beside the drawn array's extracted netlist over the grid and 40 mismatch samples at each corner, the attempts on the rows that were missed, the energy row that stays missed, and the behaviour of the planted M2 faults. Its hand netlists are in `cells/`, and its configuration `signoff/mlsa_study.toml` serves `signoff sim` only. Its array benches place the drawn `tcam_array` beside the schematic sense amplifiers, bank and latch, which `tools/array_block.tcl` writes as includes.
 
 ```
-make study      # every study run, about an hour on eight cores; writes doc/reports/study/
-make m2_sweep   # the M2 size sweep of the planted faults
+make study        # the lumped-line runs, about an hour on eight cores; writes doc/reports/study/
+make study_array  # the runs beside the drawn array's extracted netlist, about an hour on eight cores
+make m2_sweep     # the M2 size sweep of the planted faults
 ```
 
 The study's benches print the figures of the specification's search and energy rows, and the meter tests in `tests/` check each kind of figure against a hand calculation on a small known circuit. `make check` runs those tests, not the study itself.
@@ -99,11 +104,11 @@ The study's benches print the figures of the specification's search and energy r
 
 | Folder | Contents |
 |---|---|
-| `lib/glomatch/` | the Tcl package, with the device wrapper, the four generators, the TCAM cells and the array tiling |
+| `lib/glomatch/` | the Tcl package, with the device wrapper, the four generators, the TCAM cells, the array tiling, the sense amplifiers and the latch |
 | `cells/` | hand-written netlists, the schematics that LVS compares against, and the study netlists that `tools/study_netlist.tcl` writes |
 | `layout/` | one Magic script per cell |
 | `benches/` | ngspice testbenches |
 | `signoff/` | sign-off configuration, the locked limits and the pending list |
-| `tools/` | the Magic batch driver that draws, writes and extracts one cell, the structure check, the array's netlist and stimulus writers, and the study's netlist, stimulus, wire and sweep scripts |
+| `tools/` | the Magic batch driver that draws, writes and extracts one cell, the structure check, the array's netlist and stimulus writers, and the study's netlist, block, stimulus, wire and sweep scripts |
 | `tests/` | tcltest suites, with `cases/` for inputs written here, `fixtures/` for files from elsewhere and `faults/` for the deliberate test bugs that sign-off plants |
-| `doc/` | the generator guide, the array guide, the corner study, the MLSA study, the design review table and run reports |
+| `doc/` | the generator guide, the array guide, the MLSA column guide, the corner study, the MLSA study, the design review table and run reports |
