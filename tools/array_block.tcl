@@ -8,15 +8,10 @@
 # block_af.inc and block_cr.inc name their nets as the search bench probes them, and
 # block_cr_ref.inc puts REF_ before every net but the shared supply, key and enables.
 set root [file normalize [file join [file dirname [info script]] ..]]
-set folder [file join $root benches]
-if {[llength $argv] > 0} {
-    set folder [file normalize [lindex $argv 0]]
-}
+source [file join $root tools netlist_lists.tcl]
+set folder [output_folder [file join $root benches]]
 set columns 16
 set words 8
-
-# Load the list helpers
-source [file join $root tools netlist_lists.tcl]
 
 # Name a net of one block
 # The key, SLEN, EN, PD, VDD and ground are shared by both blocks of the energy bench.

@@ -6,15 +6,10 @@
 # Instance XW<word>C<column> is the cell of that word and column, word 8 is the dummy word,
 # and XD<column> is the search-line driver below column 0 to 15.
 set root [file normalize [file join [file dirname [info script]] ..]]
-set folder [file join $root cells]
-if {[llength $argv] > 0} {
-    set folder [file normalize [lindex $argv 0]]
-}
+source [file join $root tools netlist_lists.tcl]
+set folder [output_folder [file join $root cells]]
 set columns 16
 set words 8
-
-# Load the list helpers
-source [file join $root tools netlist_lists.tcl]
 
 # Read a cell's port list
 # Stop on a missing cell or port list, so that a renamed port never passes unseen.

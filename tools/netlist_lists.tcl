@@ -23,3 +23,12 @@ proc wrap {items} {
     lappend lines $line
     return [join $lines \n]
 }
+
+# Take the output folder from the command line
+proc output_folder {default} {
+    global argv
+    if {[llength $argv] > 0} {
+        return [file normalize [lindex $argv 0]]
+    }
+    return $default
+}

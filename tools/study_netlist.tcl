@@ -8,18 +8,13 @@
 # along the match line (4.5 um of minimum Metal2 between two neighbours at minimum spacing),
 # and 1.6 fF on each search line (3.5 um of the same wire).
 set root [file normalize [file join [file dirname [info script]] ..]]
-set folder [file join $root cells]
-if {[llength $argv] > 0} {
-    set folder [file normalize [lindex $argv 0]]
-}
+source [file join $root tools netlist_lists.tcl]
+set folder [output_folder [file join $root cells]]
 set columns 16
 set words 8
 set match_wire_ff 2.08
 set match_wire_ohm 1.98
 set search_wire_ff 1.6
-
-# Load the list helpers
-source [file join $root tools netlist_lists.tcl]
 
 # Write one file and report it
 proc write_file {name text} {

@@ -147,6 +147,19 @@ proc glomatch::check_device {name type w l fingers kit dir} {
     return [list $finger_width $length]
 }
 
+# Check the options of a cell with no sizes
+# Returns the folder that the cell is written into.
+proc glomatch::cell_folder {name arguments} {
+    set options [options {dir . kit ihp-sg13g2} $arguments]
+    check_kit [dict get $options kit]
+    check_name $name
+    set dir [dict get $options dir]
+    if {![file isdirectory $dir]} {
+        fail "dir '$dir' is not a folder"
+    }
+    return $dir
+}
+
 # Parse option pairs against defaults
 proc glomatch::options {defaults arguments} {
     if {[llength $arguments] % 2} {

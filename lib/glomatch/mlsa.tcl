@@ -852,13 +852,7 @@ proc glomatch::mlsa::draw {name kind dir} {
 
 # Check the options and draw one kind
 proc glomatch::mlsa::build {name kind arguments} {
-    set options [glomatch::options {dir . kit ihp-sg13g2} $arguments]
-    glomatch::check_kit [dict get $options kit]
-    glomatch::check_name $name
-    set dir [dict get $options dir]
-    if {![file isdirectory $dir]} {
-        glomatch::fail "dir '$dir' is not a folder"
-    }
+    set dir [glomatch::cell_folder $name $arguments]
     return [draw $name $kind $dir]
 }
 

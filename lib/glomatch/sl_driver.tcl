@@ -35,13 +35,7 @@ proc glomatch::sl_driver {name args} {
     variable sl_driver::height
     variable sl_driver::contacts
     variable sl_driver::gates
-    set options [glomatch::options {dir . kit ihp-sg13g2} $args]
-    glomatch::check_kit [dict get $options kit]
-    glomatch::check_name $name
-    set dir [dict get $options dir]
-    if {![file isdirectory $dir]} {
-        glomatch::fail "dir '$dir' is not a folder"
-    }
+    set dir [glomatch::cell_folder $name $args]
     set path [file join $dir $name.mag]
     set p glomatch::tcam::paint_um
     lassign $contacts c0 c1 c2 c3 c4

@@ -379,13 +379,7 @@ proc glomatch::srcoff_latch {name args} {
     variable srcoff_latch::middle_track
     variable srcoff_latch::driver_track
     variable srcoff_latch::output_width
-    set options [glomatch::options {dir . kit ihp-sg13g2} $args]
-    glomatch::check_kit [dict get $options kit]
-    glomatch::check_name $name
-    set dir [dict get $options dir]
-    if {![file isdirectory $dir]} {
-        glomatch::fail "dir '$dir' is not a folder"
-    }
+    set dir [glomatch::cell_folder $name $args]
     set path [file join $dir $name.mag]
     set p glomatch::tcam::paint_um
 
