@@ -3,8 +3,9 @@ Design review table
 
 This table holds the eleven findings of the Design review of the glomatch
 plan, the four cases of a second design review of the glomatch
-architecture, and findings 16 and 17 from the Design review's section Probe
-of the candidate. For each one you find the failing case, its severity, the fix
+architecture, findings 16 and 17 from the Design review's section Probe
+of the candidate, and findings 18 to 22 from a fresh review of the chosen
+MLSA. For each one you find the failing case, its severity, the fix
 or the reason for none, and the test or run that covers it.
 
 A finding is high when it gives a wrong search result or when a specification
@@ -12,7 +13,11 @@ row is missed, including a miss that the measurement hides. It is medium when
 it wastes current that no row measures. Figures quoted from either review are
 the reviews' own estimates, not results of a run of this project. The second
 review simulated nothing. Findings 16 and 17 come from a schematic probe of
-the candidate with four words, run outside this project.
+the candidate with four words, run outside this project. Findings 18 to 22
+come from a review that was given only the specification's limits, the MLSA
+design study and the cell netlists, and that worked each case in small ngspice
+runs of its own with lumped match lines. Its report is
+``doc/reports/mlsa_review.txt``, and its decks are not kept.
 
 Release 1 built the primitives. The core block is not laid out yet, but
 the MLSA design study ran its sense amplifiers, bias bank and latch at
@@ -260,6 +265,74 @@ Findings
        bank is planned and not built, so the decoupling is not yet sized from
        an extracted kick. The 5 mV check on the extracted block stays pending
        under ``tcam:spec:wrong_matches``.
+   * - 18, search right after power-down
+     - At tt, 1.2 V, 27 C a search issued 200 ns after PD falls reads every
+       word as a match, with a normal MLOFF. VBIAS falls through 600 um2 of
+       decoupling on the 5 uA master and settles within 5 mV only after
+       1.41 us, and VRES, fed through a PMOS on VBIAS, is still 0.20 V at
+       200 ns. MB already conducts while M2 is off, so SP charges in every word
+       alike. Searches at 150 to 250 ns read all matches at tt, ss and ff, and
+       searches stay slower than 1.5 ns until 0.6 to 1 us after PD falls.
+     - high, a wrong search result that nothing outside can see
+     - The controller's hold-off after PD falls must cover the settling of
+       VRES and VBIAS at the slowest corner, at least 1.5 us by this case. A
+       bias-ready signal that holds SWOFF high, or a start-up current for the
+       replica, would make the block safe on its own.
+     - The review's lumped runs (``mlsa_review.txt``). The wake bench of the
+       bias bank and the wake search of the block are not built, so the case
+       stays open under ``tcam:spec:wake_search``.
+   * - 19, replica mismatch at ff and 1.08 V
+     - At ff, 1.08 V, 85 C, M2 is close to saturation even on a k = 1 line,
+       so SP of that line follows VRES at about -2.9 V/V. With the replica 3
+       sigma low and one word's M2, M1, M3 and MB 1 sigma each the wrong way
+       (about 3.6 sigma jointly), the k = 1 word reads right 200 ps after
+       MLOFF. RST then pulls SP down, which couples FB down, and the half-on
+       keeper beats the 0.4 uA load, so the word ends as a match. The replica
+       4 sigma low alone turns both k = 1 words into matches.
+     - medium, a margin that the samples at the list's corners do not show
+     - Cut the replica's spread further, or make the end of a search hold
+       what the word has decided (latch MLSO at SRCOFF, or a pull-up on FB
+       after SRCOFF that a half-on keeper cannot beat). The samples are also
+       run at ff, 1.08 V, 85 C.
+     - The review's 400 kit samples at ff, 1.08 V, 85 C read no wrong value.
+       The study's 40 samples at the same point are in
+       ``array_fast_hot_samples.txt``. The end-of-search change is not made,
+       so the case stays open under ``tcam:spec:wrong_matches_mc``.
+   * - 20, power-down during a search
+     - At ff, 1.32 V, 85 C, PD raised while EN stays high pulls VBIAS to VDDSA,
+       which turns off the load M3, while MP is off because EN is high. FB of
+       every mismatching word floats down, and 8.4 us later a k = 1 and a
+       k = 16 word read as matches, which the keeper then holds.
+     - medium, a wrong result in a mode that no row covers
+     - EN must be low whenever PD is high. The MLSA column's guide states it,
+       and the search controller enforces it. Gating EN with not PD inside the
+       block would make it safe on its own.
+     - The review's lumped run (``mlsa_review.txt``). The controller is not
+       written, so the rule stays open under ``glomatch:controller:search_ctrl``.
+   * - 21, energy of the active block
+     - The review's own split at tt gives 113 fJ per k = 1 word against 126 fJ
+       for the reference at the same sense time, 0.90. The latch takes about
+       47 fJ per word and search, more than the word's own 40 fJ, and I_FB
+       keeps charging the dummy and the matching lines for 215 to 505 ps
+       between MLOFF and SWOFF.
+     - high, a specification row is missed
+     - The MLSA study tried narrower switches, a narrower I_FB master and a
+       smaller latch. None reaches 0.80 while the search rows hold. The review
+       adds a switch that cuts each word's I_FB once its own MLSO rises, and a
+       shorter path from MLOFF to SWOFF, both untried.
+     - The study's ``energy_af_array`` bench reads 0.93 to 1.05 over the grid
+       (``array_grid_energy.txt``). The row stays pending under
+       ``tcam:spec:energy_ratio``.
+   * - 22, short gap between searches
+     - At ss, 1.08 V, 0 C, with EN low for 100 ps between two searches, the
+       second search returns the first one's result. With 200 ps, MLOFF is
+       still high when EN rises, SRCOFF sets again at once and the search is
+       lost. 250 ps or more is right.
+     - low, the controller decides the gap
+     - EN stays low for at least 0.5 ns between searches. The MLSA column's
+       guide states it, and the search controller enforces it.
+     - The review's lumped run (``mlsa_review.txt``). The controller is not
+       written, so the rule stays open under ``glomatch:controller:search_ctrl``.
 
 Points raised and not taken as faults
 -------------------------------------

@@ -111,6 +111,23 @@ The latch sits under the column. Its ports all leave at its top edge on Metal2 s
    * - RST
      - 10.50 to 10.88
 
+Operating rules
+---------------
+
+The column decides correctly only when its inputs keep to these rules. The search controller of the core block is to enforce them, and it is not written yet.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Rule
+     - What breaks otherwise
+   * - EN is low whenever PD is high.
+     - PD pulls VBIAS to VDDSA, which turns off each word's load M3. With EN high, MP is off too, and FB of a mismatching word floats down until the word reads as a match (design review finding 20).
+   * - The first search after PD falls waits until VBIAS and VRES have settled, at least 1.5 us by the review's case at tt.
+     - With VRES still low, M2 is off while MB conducts, and every word reads as a match with a normal MLOFF (finding 18). The bank's wake bench is to set the exact count.
+   * - EN stays low for at least 0.5 ns between searches.
+     - With a gap of 100 to 200 ps at ss, a search returns the previous result or none (finding 22).
+
 Results
 -------
 

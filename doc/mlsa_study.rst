@@ -12,7 +12,7 @@ The study chooses ``mlsa_af``. Every figure below names the run that made it, an
 Chosen design
 -------------
 
-A search starts when EN rises. The latch ``srcoff_latch`` then drives SWOFF low, which closes the supply-side switches MS of every word, and one gate delay later RST releases the resets. MB (in the bias bank) feeds I_BIAS into SP, and M2, whose gate sits on VRES, passes it into the match line through the sense resistor RS. A matching line (ML0) has no path to VSS, so it rises until M2 leaves the triode region. SP then separates from the line and rises quickly, M1 pulls FB down, SF opens gradually and MF adds I_FB to the line. When FB crosses the low threshold of the output inverter, MLSO rises and the keeper holds FB low. A mismatching line is held near VSS by its compare stacks, M2 stays in the triode region, SP stays low and FB stays high.
+A search starts when EN rises. The latch ``srcoff_latch`` then drives SWOFF low, which closes the supply-side switches MS of every word, and two gate delays later RST releases the resets. MB (in the bias bank) feeds I_BIAS into SP, and M2, whose gate sits on VRES, passes it into the match line through the sense resistor RS. A matching line (ML0) has no path to VSS, so it rises until M2 leaves the triode region. SP then separates from the line and rises quickly, M1 pulls FB down, SF opens gradually and MF adds I_FB to the line. When FB crosses the low threshold of the output inverter, MLSO rises and the keeper holds FB low. A mismatching line is held near VSS by its compare stacks, M2 stays in the triode region, SP stays low and FB stays high.
 
 The dummy word always matches and carries an extra PMOS gate of 2.4 by 1 um on its far end, so it decides last. Its MLSO is MLOFF, which sets SRCOFF. SRCOFF opens every switch and, through RST, grounds ML, MLS and SP of every word, while each word's keeper holds its result until EN falls.
 
@@ -40,7 +40,7 @@ The dummy word always matches and carries an extra PMOS gate of 2.4 by 1 um on i
      - SF to MLS, gate VFB
      - I_FB source
    * - M2
-     - NMOS 3/0.13, 3 fingers
+     - NMOS 3/0.13
      - SP to MLS, gate VRES
      - separates the sense node from the line
    * - RS
@@ -71,6 +71,8 @@ The dummy word always matches and carries an extra PMOS gate of 2.4 by 1 um on i
      - PMOS 0.3/0.13
      - VDDSA to FB, gate EN
      - MLSO is 0 between searches
+
+The netlist gives each device as one gate of its total width unless the table names fingers. The layout draws the wider ones in fingers of at most 1 um (M2 in three, MSF and SF in six, MSB, M1 and the inverter's NMOS in two), which LVS merges, so a run on the extracted cell sees the fingers.
 
 The TCAM cell ``tcam_cell`` holds two 6T storage cells (pull-down 0.3, access 0.2 and pull-up 0.15 by 0.13 um) and two compare stacks of a 0.5 um search-line device on ML above a 0.8 um data device. The plan's probe used 0.3 and 0.6 um. The wider stack halves the level at which a mismatching line sits, which the margin of M1 against SP of that line needs at ff and 1.08 V.
 
@@ -503,6 +505,7 @@ Weaknesses
 These are known and left open.
 
 - The energy row is missed on the drawn array, by 0.251 at worst (Energy on the drawn array).
+- A fresh review of the chosen design found five faults, which the design review table holds as findings 18 to 22. A search soon after PD falls reads every word as a match, a k = 1 word that a 3.6 sigma sample leaves half decided ends as a match after SRCOFF, PD raised during a search lets mismatching words drift to matches, the energy row is missed, and an EN-low gap under 0.25 ns loses a search. The first, third and fifth fall to the search controller's timing, and the second and fourth stay open in the circuit.
 - The bank's steady currents flow whenever PD is low, also between searches: 5 uA in the I_BIAS master, 15 uA in the I_FB master and about 23 uA in the replica, all from VDDSA. The block's own idle row allows 10 uA with PD low and EN low, so the block must either raise PD between searches or share a smaller replica.
 - The thinnest search margins are at ss over the samples: 74 ps on t_search_mc and 0.037 on iml_ratio_mc. Raising I_BIAS speeds the search but raises the ratio, and more I_FB helps the ratio at a cost in energy.
 - The array benches take the array's extracted netlist but the schematics of the MLSAs, the bank and the latch. The MLSAs and the latch are drawn now, but the block that joins them to the array is not, so their wiring is not in any search run.
