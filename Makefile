@@ -77,6 +77,10 @@ study_array: build/mag/tcam_array.mag
 	  $(STUDY) search_af_array --corner $$corner --samples 40 --out build/study/array_samples_$$corner \
 	    > $(STUDY_REPORTS)/array_samples_$$corner.txt || exit 1; \
 	done
+	$(STUDY) search_af_array --corner ss --at vdd=1.08 --at temp=0 --samples 40 --out build/study/array_slow_cold_samples \
+	  > $(STUDY_REPORTS)/array_slow_cold_samples.txt
+	$(STUDY) search_af_array --corner ff --at vdd=1.08 --at temp=85 --samples 40 --out build/study/array_fast_hot_samples \
+	  > $(STUDY_REPORTS)/array_fast_hot_samples.txt
 	$(STUDY) energy_af_array --out build/study/array_corners_energy > $(STUDY_REPORTS)/array_corners_energy.txt
 	$(STUDY) energy_af_array --at vdd=1.08,1.32 --at temp=0,85 --out build/study/array_grid_energy > $(STUDY_REPORTS)/array_grid_energy.txt
 

@@ -60,3 +60,38 @@ What is not covered
 -------------------
 
 The crossings of the TCAM core block, whose shortest bench is the search bench, are not run, because the block is not built. That item stays listed in ``signoff/pending``. The 40 samples at each crossing use the same seeds as the corners of the list, so the five mismatch figures are not independent draws.
+
+MLSA study beside the drawn array
+---------------------------------
+
+The core block is not built, so its search bench has not run at the crossings. The MLSA design study's ``search_af_array`` bench, which places the drawn array's extracted netlist beside the schematic sense amplifiers, bank and latch, ran 40 samples at each crossing.
+
+.. code-block:: sh
+
+   signoff sim signoff/mlsa_study.toml search_af_array --corner ss --at vdd=1.08 --at temp=0 --samples 40
+   signoff sim signoff/mlsa_study.toml search_af_array --corner ff --at vdd=1.08 --at temp=85 --samples 40
+
+.. list-table:: Worst of 40 samples at each crossing
+   :header-rows: 1
+
+   * - Point
+     - Wrong values (0)
+     - t_ml0 (at most 1.5 ns)
+     - I_ML1/I_ML0 (at most 0.75)
+     - Onset less SP of the k = 1 lines
+     - Run
+   * - slow-cold
+     - 0
+     - 1.403 ns
+     - 0.725
+     - 534 mV
+     - ``doc/reports/study/array_slow_cold_samples.txt``
+   * - fast-hot
+     - 0
+     - 1.080 ns
+     - 0.611
+     - 136 mV
+     - ``doc/reports/study/array_fast_hot_samples.txt``
+
+Both crossings meet the search rows. The fast-hot crossing leaves the least room between SP of a k = 1 line and the feedback onset, which is where the design review's finding 19 builds a wrong match from a 3.6 sigma sample.
+

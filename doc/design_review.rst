@@ -295,9 +295,10 @@ Findings
        after SRCOFF that a half-on keeper cannot beat). The samples are also
        run at ff, 1.08 V, 85 C.
      - The review's 400 kit samples at ff, 1.08 V, 85 C read no wrong value.
-       The study's 40 samples at the same point are in
-       ``array_fast_hot_samples.txt``. The end-of-search change is not made,
-       so the case stays open under ``tcam:spec:wrong_matches_mc``.
+       The study's 40 samples at the same point read none, with the onset
+       136 mV above SP of the worst k = 1 line
+       (``array_fast_hot_samples.txt``). The end-of-search change is not
+       made, so the case stays open under ``tcam:spec:wrong_matches_mc``.
    * - 20, power-down during a search
      - At ff, 1.32 V, 85 C, PD raised while EN stays high pulls VBIAS to VDDSA,
        which turns off the load M3, while MP is off because EN is high. FB of

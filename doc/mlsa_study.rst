@@ -130,6 +130,10 @@ The lumped runs were made with the first sizes (M2 2/0.13 um, the single-finger 
      - ``search_af_array --at vdd=1.08,1.32 --at temp=0,85``
    * - ``array_samples_tt.txt``, ``_ss``, ``_ff``
      - ``search_af_array --corner CORNER --samples 40``
+   * - ``array_slow_cold_samples.txt``
+     - ``search_af_array --corner ss --at vdd=1.08 --at temp=0 --samples 40``
+   * - ``array_fast_hot_samples.txt``
+     - ``search_af_array --corner ff --at vdd=1.08 --at temp=85 --samples 40``
    * - ``array_corners_energy.txt``
      - ``energy_af_array``, at tt, ss and ff
    * - ``array_grid_energy.txt``
@@ -265,6 +269,8 @@ These are the chosen design's figures beside the drawn array. Each search runs t
      - 118
 
 Every search row holds at every point and in every sample. The thinnest margins are 74 ps on t_search_mc at ss, 0.037 on iml_ratio_mc at ss and 0.084 on iml_ratio over the grid. The dummy word raises MLOFF at least 118 ps after the slowest matching word over the samples at ff and 221 ps at ss, which covers the spread of the sense time (sigma 0.037 to 0.039 ns at the three corners) without a long idle tail. The onset margin is thinnest at ff, where a sample's SP on a k = 1 line reaches 382 mV against an onset near 600 mV. The sample sigmas of SP on the k = 1 lines are 26, 17 and 66 mV at tt, ss and ff, against 134 mV in the first sizing.
+
+The crossings slow-cold and fast-hot at 1.08 V also ran with 40 samples each (Corner study). Neither reads a wrong value. The worst t_ml0 is 1.403 ns and the worst ratio 0.725, both at slow-cold, and the fast-hot crossing leaves 136 mV between SP of a k = 1 line and the onset.
 
 The conventional reference at 5 uA at IBIAS, 20 uA per word, reads every word right at the three corners, and its slowest match takes 1.49 to 1.83 ns (``array_corners_search.txt``). The energy bench sets its current for itself and checks its outputs in the runs whose energy it uses.
 
@@ -509,7 +515,7 @@ These are known and left open.
 - The bank's steady currents flow whenever PD is low, also between searches: 5 uA in the I_BIAS master, 15 uA in the I_FB master and about 23 uA in the replica, all from VDDSA. The block's own idle row allows 10 uA with PD low and EN low, so the block must either raise PD between searches or share a smaller replica.
 - The thinnest search margins are at ss over the samples: 74 ps on t_search_mc and 0.037 on iml_ratio_mc. Raising I_BIAS speeds the search but raises the ratio, and more I_FB helps the ratio at a cost in energy.
 - The array benches take the array's extracted netlist but the schematics of the MLSAs, the bank and the latch. The MLSAs and the latch are drawn now, but the block that joins them to the array is not, so their wiring is not in any search run.
-- The samples ran at each corner's own supply and temperature. The crossings slow-cold and fast-hot at 1.08 V are in the grid without mismatch, and their 40-sample runs are not made.
+- The samples ran at each corner's own supply and temperature and at the two crossings at 1.08 V. The other grid points have no samples.
 - Each word's bias current comes from ideal sinks at IBIAS and IFB in every bench, as the plan's testbench does, so the bias generator is not part of the study.
 - The reference's search bench runs at 5 uA at IBIAS, which is slower than the active block (1.66 ns at tt). The energy bench finds the reference's current for itself and checks its outputs there, so the search bench's figures of the reference are only a record.
 - The M2 faults' sizes come from the lumped line and the first M2 of 2 um.
