@@ -290,10 +290,14 @@ Findings
        keeper beats the 0.4 uA load, so the word ends as a match. The replica
        4 sigma low alone turns both k = 1 words into matches.
      - medium, a margin that the samples at the list's corners do not show
-     - Cut the replica's spread further, or make the end of a search hold
-       what the word has decided (latch MLSO at SRCOFF, or a pull-up on FB
-       after SRCOFF that a half-on keeper cannot beat). The samples are also
-       run at ff, 1.08 V, 85 C.
+     - The review's failing deck, run again with FB, SP and SF's source
+       printed (``review_case19.txt``), shows FB of the k = 1 word already falling from 1.0 V to
+       0.6 V in the 0.5 ns before RST, with SP at 0.49 V. The word was
+       deciding wrongly before SRCOFF, and the keeper only completed it, so a
+       latch at SRCOFF would hide the half decision rather than cure it. The
+       fix is a smaller spread of VRES (more replica fingers at the same
+       current density, at a cost in the bank's steady current) or more
+       gate drive on M2. The samples are also run at ff, 1.08 V, 85 C.
      - The review's 400 kit samples at ff, 1.08 V, 85 C read no wrong value.
        The study's 40 samples at the same point read none, with the onset
        136 mV above SP of the worst k = 1 line

@@ -511,7 +511,7 @@ Weaknesses
 These are known and left open.
 
 - The energy row is missed on the drawn array, by 0.251 at worst (Energy on the drawn array).
-- A fresh review of the chosen design found five faults, which the design review table holds as findings 18 to 22. A search soon after PD falls reads every word as a match, a k = 1 word that a 3.6 sigma sample leaves half decided ends as a match after SRCOFF, PD raised during a search lets mismatching words drift to matches, the energy row is missed, and an EN-low gap under 0.25 ns loses a search. The first, third and fifth fall to the search controller's timing, and the second and fourth stay open in the circuit.
+- A fresh review of the chosen design found five faults, which the design review table holds as findings 18 to 22. A search soon after PD falls reads every word as a match, a 3.6 sigma sample at ff, 1.08 V, 85 C starts a wrong decision on a k = 1 word that the keeper completes after SRCOFF, PD raised during a search lets mismatching words drift to matches, the energy row is missed, and an EN-low gap under 0.25 ns loses a search. The first, third and fifth fall to the search controller's timing, and the second and fourth stay open in the circuit.
 - The bank's steady currents flow whenever PD is low, also between searches: 5 uA in the I_BIAS master, 15 uA in the I_FB master and about 23 uA in the replica, all from VDDSA. The block's own idle row allows 10 uA with PD low and EN low, so the block must either raise PD between searches or share a smaller replica.
 - The thinnest search margins are at ss over the samples: 74 ps on t_search_mc and 0.037 on iml_ratio_mc. Raising I_BIAS speeds the search but raises the ratio, and more I_FB helps the ratio at a cost in energy.
 - The array benches take the array's extracted netlist but the schematics of the MLSAs, the bank and the latch. The MLSAs and the latch are drawn now, but the block that joins them to the array is not, so their wiring is not in any search run.
