@@ -66,7 +66,7 @@ study:
 	  $(STUDY) cost_af --schematic --corner tt -j 1 --out build/study/cost > /dev/null
 
 # Run the MLSA study on the drawn array
-# The benches take the array's extracted netlist, so the array is drawn first. About an hour of eight cores.
+# The benches take the array's extracted netlist, so the array is drawn first. About 40 minutes of eight cores.
 STUDY_ARRAY := search_af_array search_cr_array
 
 study_array: build/mag/tcam_array.mag

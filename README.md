@@ -90,7 +90,7 @@ The sense amplifier of the core block is settled before the block is drawn. `doc
 
 ```
 make study        # the lumped-line runs, about an hour on eight cores; writes doc/reports/study/
-make study_array  # the runs beside the drawn array's extracted netlist, about an hour on eight cores
+make study_array  # the runs beside the drawn array's extracted netlist, about 40 minutes on eight cores
 make m2_sweep     # the M2 size sweep of the planted faults
 ```
 
