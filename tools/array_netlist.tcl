@@ -69,6 +69,7 @@ for {set column 0} {$column < $columns} {incr column} {
 
 # Load the dummy word
 # A PMOS gate in inversion at the far end keeps the load nearly constant from 0 to 0.6 V on the line.
+# Keep its width equal to glomatch::tcam::dummy_load, which draws it. LVS stops a drawing that differs.
 append text "\n* Load the dummy word at its far end\n"
 append text "XLOAD VDD ML$words VDD VDD sg13_lv_pmos w=2.4u l=1u\n"
 append text ".ends\n"
