@@ -12,4 +12,5 @@ package ifneeded glomatch 0.1 [list apply {{dir} {
     source [file join $dir sl_driver.tcl]
     source [file join $dir mlsa.tcl]
     source [file join $dir srcoff_latch.tcl]
+    source [file join $dir bias_bank.tcl]
 }} $dir]
