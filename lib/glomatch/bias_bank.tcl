@@ -65,9 +65,10 @@ namespace eval glomatch::bias_bank {
     variable upper_tracks {VRES VFB VBIAS PDB PD MASTER VSS VDDSA}
 
     # Spacings in um
+    # Arrays stand this far apart outside their wells, which leaves room for the escapes beside each.
     variable track_pitch 0.50
     variable spine_pitch 0.60
-    variable array_gap 1.40
+    variable array_gap 0.80
     variable ring_width 0.50
     variable ring_space 0.40
     variable edge_margin 0.05
@@ -298,11 +299,11 @@ proc glomatch::bias_bank::generate_arrays {name table dir} {
     return $result
 }
 
-# Size of a generated cell in um
-proc glomatch::bias_bank::cell_box {path} {
+# Size of a generated cell in um, with some layers left out on request
+proc glomatch::bias_bank::cell_box {path {skip {}}} {
     set rects {}
     dict for {layer list} [glomatch::device::read_mag $path] {
-        if {$layer ni {labels properties}} {
+        if {$layer ni [concat labels properties $skip]} {
             set rects [concat $rects $list]
         }
     }
@@ -419,7 +420,7 @@ proc glomatch::bias_bank::place_row {entries type x level} {
         if {$entry_type ne $type} {
             continue
         }
-        lassign [cell_box $path] x0 y0 x1 y1
+        lassign [cell_box $path nwell] x0 y0 x1 y1
         set dx [expr {$cursor - $x0}]
         set turn [expr {$type eq "pmos"}]
         set dy [expr {$turn ? $level + $height : $level}]
