@@ -801,7 +801,7 @@ proc glomatch::bias_bank::draw {name kind dir} {
     }
 
     # Record the pitch and save
-    property glomatch_pitch "$width $pitch"
+    property glomatch_pitch "[format %.3f $width] $pitch"
     return [glomatch::save_cell $path]
 }
 
