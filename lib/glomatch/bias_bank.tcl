@@ -49,13 +49,14 @@ namespace eval glomatch::bias_bank {
     variable output {2 0.5 4}
 
     # Decoupling rows: net, type, finger width and length in um, fingers
-    # Each row is one device, and the rows stack from the foot up in this order.
+    # Each row is one device, and the rows stack from the foot up in this order. VRES carries
+    # 312 um2, since the switch lines beside its track in the MLSA column kick it at every edge.
     variable decoupling {
-        VFB   pmos 10 5 4
-        VBIAS pmos 10 5 4
-        VBIAS pmos 10 5 4
-        VBIAS pmos 10 5 4
-        VRES  nmos 10 5 2
+        VFB   pmos 10   5 4
+        VBIAS pmos 10   5 5
+        VBIAS pmos 10   5 5
+        VBIAS pmos 10   5 5
+        VRES  nmos 12.5 5 5
     }
 
     # Channel tracks, bottom to top
