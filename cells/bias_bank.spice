@@ -35,9 +35,9 @@ XRSN VRES VRES VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=4
 XRSD VRES PD VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 
 * Decouple the bias lines
-XCB VDDSA VBIAS VDDSA VDDSA sg13_lv_pmos w=10u l=5u m=15
-XCF VDDSA VFB VDDSA VDDSA sg13_lv_pmos w=10u l=5u m=4
-XCR VSS VRES VSS VSS sg13_lv_nmos w=12.5u l=5u m=5
+XCB VDDSA VBIAS VDDSA VDDSA sg13_lv_pmos w=10u l=1u m=75
+XCF VDDSA VFB VDDSA VDDSA sg13_lv_pmos w=10u l=1u m=20
+XCR VSS VRES VSS VSS sg13_lv_nmos w=12.5u l=1u m=25
 
 * Source I_BIAS into each word
 XMB0 D0 VBIAS S0 VDDSA sg13_lv_pmos w=2u l=0.5u ng=4

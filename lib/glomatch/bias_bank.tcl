@@ -49,14 +49,16 @@ namespace eval glomatch::bias_bank {
     variable output {2 0.5 4}
 
     # Decoupling rows: net, type, finger width and length in um, fingers
-    # Each row is one device, and the rows stack from the foot up in this order. VRES carries
-    # 312 um2, since the switch lines beside its track in the MLSA column kick it at every edge.
+    # Each row is one device, and the rows stack from the foot up in this order. The 1 um channels
+    # charge within the kick's edge, where 5 um ones hold only a third of their capacitance at 1 GHz
+    # in the kit's NQS model. VRES carries 312 um2, since the switch lines beside its track in the
+    # MLSA column kick it at every edge.
     variable decoupling {
-        VFB   pmos 10   5 4
-        VBIAS pmos 10   5 5
-        VBIAS pmos 10   5 5
-        VBIAS pmos 10   5 5
-        VRES  nmos 12.5 5 5
+        VFB   pmos 10   1 20
+        VBIAS pmos 10   1 25
+        VBIAS pmos 10   1 25
+        VBIAS pmos 10   1 25
+        VRES  nmos 12.5 1 25
     }
 
     # Channel tracks, bottom to top
