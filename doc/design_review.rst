@@ -4,8 +4,8 @@ Design review table
 This table holds the eleven findings of the Design review of the glomatch
 plan, the four cases of a second design review of the glomatch
 architecture, findings 16 and 17 from the Design review's section Probe
-of the candidate, and findings 18 to 22 from a fresh review of the chosen
-MLSA. For each one you find the failing case, its severity, the fix
+of the candidate, findings 18 to 22 from a fresh review of the chosen
+MLSA, and findings 23 and 24 from the benches of the drawn bias bank. For each one you find the failing case, its severity, the fix
 or the reason for none, and the test or run that covers it.
 
 A finding is high when it gives a wrong search result or when a specification
@@ -63,8 +63,12 @@ Findings
        the kick under 5 mV.
      - The study's search benches print ``vbias_kick_mv``: at most 3.6 mV with 600 um2 of decoupling
        on VBIAS. The meter
-       test checks it with kicks up and down. The 5 mV check on the extracted
-       block stays pending under ``tcam:spec:wrong_matches``.
+       test checks it with kicks up and down. The bank's ``kick`` bench on the
+       extracted bank, MLSA column and latch holds the row ``kick`` (VBIAS,
+       VFB and VRES within 300 ps) and the row ``vbias_search`` (VBIAS within
+       1.5 ns) to 5 mV, at most 4.27 and 4.34 mV over the grid with 750 um2
+       on VBIAS (the bias bank guide, Results). The 5 mV check in the block's
+       search bench stays pending under ``tcam:spec:wrong_matches``.
    * - 3, results decay after MLOFF
      - Once MLOFF shut the sources, FB recovered and MLOFF fell, so a plain
        buffer on SRCOFF turned every source back on and the results changed
@@ -205,8 +209,9 @@ Findings
      - Wake-up is defined as the settling of VBIAS, VFB, VRES and VLOAD, and
        the controller's hold-off covers that time.
      - A tcam8x16 bench that searches mismatching words right after the
-       enforced hold-off, at every corner. Not built, so nothing covers it yet.
-       Pending row ``tcam:spec:wake_search``.
+       enforced hold-off, at every corner. Not built, so it stays pending
+       under ``tcam:spec:wake_search``. The bank's ``bank_wake`` bench already
+       waits for VBIAS, VFB and VRES at every corner (finding 18).
    * - Second review 3, shipped block never written
      - Only tcam2x16 is written and read. A word-line swap made alike in the
        top netlist and the layout of tcam8x16 passes LVS and every search, yet
@@ -261,10 +266,12 @@ Findings
        search benches print ``vbias_kick_mv`` with nine words starting at
        once. The kick is at most 3.59 mV over the grid and the corners,
        reached at ss, 1.08 V, 85 C (``grid_search.txt``), and at most
-       3.28 mV over 40 samples at tt (``samples_tt.txt``). The kick bench of the extracted
-       bank is planned and not built, so the decoupling is not yet sized from
-       an extracted kick. The 5 mV check on the extracted block stays pending
-       under ``tcam:spec:wrong_matches``.
+       3.28 mV over 40 samples at tt (``samples_tt.txt``). The decoupling is
+       now sized from the kick bench of the extracted bank, with all nine
+       words starting at once. VBIAS carries 750 um2, which holds its move to
+       4.34 mV over the whole search (the bias bank guide, Results). The 5 mV
+       check on the extracted block stays pending under
+       ``tcam:spec:wrong_matches``.
    * - 18, search right after power-down
      - At tt, 1.2 V, 27 C a search issued 200 ns after PD falls reads every
        word as a match, with a normal MLOFF. VBIAS falls through 600 um2 of
@@ -278,9 +285,13 @@ Findings
        VRES and VBIAS at the slowest corner, at least 1.5 us by this case. A
        bias-ready signal that holds SWOFF high, or a start-up current for the
        replica, would make the block safe on its own.
-     - The review's lumped runs (``mlsa_review.txt``). The wake bench of the
-       bias bank and the wake search of the block are not built, so the case
-       stays open under ``tcam:spec:wake_search``.
+     - The review's lumped runs (``mlsa_review.txt``). The bank's
+       ``bank_wake`` bench on the extracted bank and MLSA column finds VBIAS,
+       VFB and VRES within 1 % of their final levels after at most 2176 ns
+       (ss, 1.08 V, 85 C), which the row ``bank_wake`` holds below the 4095
+       cycles of a 1 ns clock that the controller's 12-bit hold-off counts.
+       The wake search of the block is not built, so the case stays open
+       under ``tcam:spec:wake_search``.
    * - 19, replica mismatch at ff and 1.08 V
      - At ff, 1.08 V, 85 C, M2 is close to saturation even on a k = 1 line,
        so SP of that line follows VRES at about -2.9 V/V. With the replica 3
@@ -338,6 +349,32 @@ Findings
        guide states it, and the search controller enforces it.
      - The review's lumped run (``mlsa_review.txt``). The controller is not
        written, so the rule stays open under ``glomatch:controller:search_ctrl``.
+   * - 23, SWOFF beside VRES in the MLSA column
+     - The SWOFF track runs 0.24 um from the VRES track over the full height
+       of the MLSA column, 1.54 fF a word in the extracted MLSA. When the
+       latch lowers SWOFF at the start of a search, the nine words pull VRES
+       down by 9 to 12 mV with 100 um2 of decoupling, against the kick row's
+       5 mV. The schematic bench reads 3 mV, since it has no wiring.
+     - medium, a project row is missed and M2's gate moves in every word
+     - VRES carries 312.5 um2 of decoupling, which holds the kick to 4.27 mV
+       over the grid. Moving SWOFF away from VRES, or a quiet track between
+       them, would remove the coupling at no area, but the MLSA is signed off
+       as drawn and is not changed here.
+     - The bank's ``kick`` bench and its hand check, where removing the two
+       coupling capacitors from the extracted MLSA removes the kick
+       (``bank_kick_hand.txt``).
+   * - 24, slow decoupling channels
+     - In the kit's NQS transistor model (rfmode=1) a decoupling finger of
+       5 um holds only about a third of its capacitance at 1 GHz, and the
+       kick bench then reads 6.8 mV on VBIAS and 8.0 to 10.4 mV on VRES at
+       tt. The default model, which sign-off uses, shows none of this.
+     - medium, a margin that the sign-off model does not show
+     - The decoupling is drawn in 1 um channels of the same gate area, which
+       keep 95 % of their capacitance at 1 GHz and read at most 4.28 mV at
+       tt with rfmode=1. The area of the decoupling rows grows by about 40 %.
+     - The study of the channel length with rfmode=1 at tt
+       (``bank_decap_nqs.txt``). It was not run at ss or ff, so the margin
+       there rests on the default model.
 
 Points raised and not taken as faults
 -------------------------------------
@@ -352,5 +389,7 @@ Corner study), so no point of the range is left out.
 The second review's case 2 states that no bench measures wake-up. The
 Measurements section of the glomatch architecture lists none, but finding 11
 names a transient from PD falling to a first search at ss, 1.08 V, 0 C. That
-run waits for VBIAS only and at one corner, so the case still stands.
+run waits for VBIAS only and at one corner. The bank's ``bank_wake`` bench now
+waits for VBIAS, VFB and VRES over the grid at every corner, and the search
+right after the hold-off stays open with the block.
 

@@ -2,7 +2,7 @@
 
 glomatch is a Tcl library of Magic layout generators for matched analog structures on the IHP SG13G2 open PDK, and the ternary CAM blocks that are built from them. Every cell has a hand-written SPICE netlist in `cells/`, a layout script in `layout/` that calls the library, and ngspice testbenches in `benches/`.
 
-This release holds the four generators of release 1 (mirror, common-centroid pair, matched array and guard ring) and thirteen cells drawn with them, the design study of the match-line sense amplifier that the TCAM core block uses, the TCAM array of that block (the storage-and-compare cell, the dummy cell, the search-line driver and the tiled array of eight words and a dummy word), and the cells of its MLSA column: the active-feedback and the conventional sense amplifier and the source shut-off latch. The bias bank and the block itself are not laid out yet. Everything that is not built or not met is listed in `signoff/pending`.
+This release holds the four generators of release 1 (mirror, common-centroid pair, matched array and guard ring) and thirteen cells drawn with them, the design study of the match-line sense amplifier that the TCAM core block uses, the TCAM array of that block (the storage-and-compare cell, the dummy cell, the search-line driver and the tiled array of eight words and a dummy word), the cells of its MLSA column (the active-feedback and the conventional sense amplifier and the source shut-off latch), and the bias banks of both blocks. The block itself is not laid out yet. Everything that is not built or not met is listed in `signoff/pending`.
 
 ## Setting up
 
@@ -37,7 +37,7 @@ signoff run signoff/primitives.toml
 signoff run signoff/tcam.toml
 ```
 
-The run also plants the specification's two structure faults in a copy of the project, a removed guard ring and a removed end dummy, each a patch in `tests/faults/`, and checks that `tools/structure` catches each.
+Each run also plants faults in a copy of the project, each a patch in `tests/faults/`. The primitives' run removes a mirror's guard ring and an end dummy, which `tools/structure` must catch. The core block's run cuts a match line, which LVS must catch, removes the bias bank's guard ring, which `tools/structure` must catch, and draws two devices of the bank's MB column too close, which DRC must catch. DRC reports that fault, but sign-off does not count the report as a catch while the DRC check also holds the blocks' missing layouts, so `signoff/pending` lists it and `tests/bank_rows.test` stands in.
 
 ## Generators and cells
 
@@ -84,6 +84,10 @@ The hand estimate of the mirror's sigma over mean at tt, 0.008, taken from a 1:1
 
 `glomatch::mlsa::active`, `glomatch::mlsa::conventional` and `glomatch::srcoff_latch` draw `mlsa_af`, `mlsa_cr` and `srcoff_latch`. Each MLSA is one word row high, so the block stacks one per word beside the array, with the shared nets on Metal2 tracks that abut from row to row and the word's own nets on Metal3 at the left edge. `doc/mlsa_column.rst` is their guide, with the port positions and the tiling rules. `signoff/tcam.toml` checks all three in DRC, LVS and extraction.
 
+## Bias bank
+
+`glomatch::bias_bank::active` and `glomatch::bias_bank::conventional` draw `bias_bank` and `bias_bank_cr` from the matched-array and guard-ring generators. Each bank turns the reference currents at IBIAS and IFB into the bias lines of the MLSA column, holds every word's current source MB at the array's row pitch, and abuts the column's left edge. `doc/bias_bank.rst` is their guide, with the circuit, the ports, the floorplan, the operating rules and the figures of the bank's benches. `signoff/tcam.toml` checks both banks in DRC, LVS and extraction, and runs four benches on the extracted active bank: the spread of the words' currents, the kick when all nine source switches close, the wake-up time after PD falls and the supply current in power-down.
+
 ## MLSA design study
 
 The sense amplifier of the core block is settled before the block is drawn. `doc/mlsa_study.rst` holds the study: the hand budget, the first sizing on a lumped match line, the re-sizing beside the drawn array's extracted netlist over the grid and 40 mismatch samples at each corner, the attempts on the rows that were missed, the energy row that stays missed, and the behaviour of the planted M2 faults. Its hand netlists are in `cells/`, and its configuration `signoff/mlsa_study.toml` serves `signoff sim` only. Its array benches place the drawn `tcam_array` beside the schematic sense amplifiers, bank and latch, which `tools/array_block.tcl` writes as includes.
@@ -104,11 +108,11 @@ The study's benches print the figures of the specification's search and energy r
 
 | Folder | Contents |
 |---|---|
-| `lib/glomatch/` | the Tcl package, with the device wrapper, the four generators, the TCAM cells, the array tiling, the sense amplifiers and the latch |
+| `lib/glomatch/` | the Tcl package, with the device wrapper, the four generators, the TCAM cells, the array tiling, the sense amplifiers, the latch and the bias bank |
 | `cells/` | hand-written netlists, the schematics that LVS compares against, and the study netlists that `tools/study_netlist.tcl` writes |
 | `layout/` | one Magic script per cell |
 | `benches/` | ngspice testbenches |
 | `signoff/` | sign-off configuration, the locked limits and the pending list |
 | `tools/` | the Magic batch driver that draws, writes and extracts one cell, the structure check, the array's netlist and stimulus writers, and the study's netlist, block, stimulus, wire and sweep scripts |
 | `tests/` | tcltest suites, with `cases/` for inputs written here, `fixtures/` for files from elsewhere and `faults/` for the deliberate test bugs that sign-off plants |
-| `doc/` | the generator guide, the array guide, the MLSA column guide, the corner study, the MLSA study, the design review table and run reports |
+| `doc/` | the generator guide, the array guide, the MLSA column guide, the bias bank guide, the corner study, the MLSA study, the design review table and run reports |
