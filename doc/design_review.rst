@@ -370,11 +370,13 @@ Findings
        tt. The default model, which sign-off uses, shows none of this.
      - medium, a margin that the sign-off model does not show
      - The decoupling is drawn in 1 um channels of the same gate area, which
-       keep 95 % of their capacitance at 1 GHz and read at most 4.28 mV at
-       tt with rfmode=1. The area of the decoupling rows grows by about 40 %.
-     - The study of the channel length with rfmode=1 at tt
-       (``bank_decap_nqs.txt``). It was not run at ss or ff, so the margin
-       there rests on the default model.
+       keep 95 % of their capacitance at 1 GHz. The area of the decoupling
+       rows grows by about 40 %.
+     - The length study at tt and runs of the drawn bank with rfmode=1 on its
+       decoupling (``bank_decap_nqs.txt``), which read at most 4.36 mV on the
+       kick row and 4.26 mV on vbias_search at the points run at tt, ss and
+       ff. Sign-off runs the default model, so no row holds this case, and
+       ss and ff at 1.32 V, 0 C and at 1.08 V, 85 C were not run.
 
 Points raised and not taken as faults
 -------------------------------------
