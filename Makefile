@@ -9,7 +9,7 @@ CONFIGS := signoff/primitives.toml signoff/tcam.toml
 
 export OMP_NUM_THREADS := 1
 
-.PHONY: all check test structure signoff study study_array m2_sweep clean
+.PHONY: all check test structure signoff study study_array m2_sweep bank_figures clean
 
 all: $(MAGS)
 
@@ -88,6 +88,16 @@ study_array: build/mag/tcam_array.mag
 m2_sweep:
 	@mkdir -p $(STUDY_REPORTS)
 	tools/m2_sweep.tcl tt 2/0.13 1/0.26 0.67/0.39 0.5/0.52 0.33/0.78 4/0.13 8/0.13 > $(STUDY_REPORTS)/m2_sweep.txt
+
+# Run the bias bank's benches on the extracted cells
+# Writes the figures over the grid and the samples, about a minute on eight cores.
+BANK_BENCHES := ibias kick bank_wake bank_standby
+
+bank_figures: build/mag/bias_bank.mag build/mag/mlsa_af.mag build/mag/srcoff_latch.mag
+	@{ echo "Bias bank bench figures"; echo; \
+	  echo "Written by make bank_figures at commit $$(git rev-parse --short HEAD) from"; \
+	  echo "signoff sim signoff/tcam.toml $(BANK_BENCHES) --out build/bank_figures"; echo; \
+	  signoff sim signoff/tcam.toml $(BANK_BENCHES) --out build/bank_figures; } > doc/reports/bank_bench_figures.txt
 
 clean:
 	rm -rf build

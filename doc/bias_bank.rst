@@ -148,7 +148,7 @@ Keep these rules when you tile the bank into a block.
 Operation
 ---------
 
-With PD low the bank sources I_BIAS into every word whose source switch is closed, holds VFB for the feedback sources and VRES for M2, and draws its steady currents from VDDSA. They are the two reference currents and the replica's feed. The whole block draws 45.8 uA from VDDSA while idle at tt in the idle run of the MLSA review (``doc/reports/mlsa_review.txt``). When EN rises, the source switches of all nine words close at once and MB's gates take charge from VBIAS. The decoupling keeps each line within the kick row's 5 mV for the first 300 ps, and VBIAS within 5 mV for the whole search.
+With PD low the bank sources I_BIAS into every word whose source switch is closed, holds VFB for the feedback sources and VRES for M2, and draws its steady currents from VDDSA. They are the two reference currents and the replica's feed. The whole block draws 45.8 uA from VDDSA while idle at tt in the idle run of the fresh review of the active-feedback MLSA, whose report is among the run reports. When EN rises, the source switches of all nine words close at once and MB's gates take charge from VBIAS. The decoupling keeps each line within the kick row's 5 mV for the first 300 ps, and VBIAS within 5 mV for the whole search.
 
 With PD high the series switches open, the clamps hold IBIAS and IFB at VSS, the pull-ups take VBIAS and VFB to VDDSA, and VRES is grounded. A bias generator that keeps sinking current sees a clamped pin and not the block's supply. The bank then draws only leakage.
 
@@ -157,7 +157,7 @@ Leaving power-down takes time, because the 5 uA master charges VBIAS's decouplin
 Results
 -------
 
-The figures come from ``signoff sim signoff/tcam.toml ibias kick bank_wake bank_standby`` on the extracted netlists of the bank, the MLSA and the latch, recorded in ``doc/reports/bank_bench_figures.txt``. Each bench runs over the supply and temperature grid at tt, ss and ff, and ``ibias`` also over 40 mismatch samples at each corner.
+The figures come from ``signoff sim signoff/tcam.toml ibias kick bank_wake bank_standby`` on the extracted netlists of the bank, the MLSA and the latch, recorded in the run report Bias bank bench figures. Each bench runs over the supply and temperature grid at tt, ss and ff, and ``ibias`` also over 40 mismatch samples at each corner.
 
 .. list-table::
    :header-rows: 1
@@ -206,7 +206,7 @@ The kick bench closes all nine source switches with every match line matching, t
 Hand checks
 -----------
 
-Two hand checks compare the benches with estimates at tt. A Pelgrom estimate from the kit's mismatch coefficients gives a device sigma of 1.24 % for MB, and an expected spread of eight words of 1.20 %. The extracted bench's mean spread over 40 samples at tt lies within 3 % of it. The VBIAS kick estimated from MB's gate charge over VBIAS's capacitance, and the VRES kick estimated from the extracted coupling of SWOFF to VRES, each lie within a factor of 1.4 of the bench. The reports ``doc/reports/bank_spread_hand.txt`` and ``doc/reports/bank_kick_hand.txt`` give the calculations and their runs, and ``doc/reports/bank_decap_nqs.txt`` the study of the decoupling's channel length.
+Two hand checks compare the benches with estimates at tt. A Pelgrom estimate from the kit's mismatch coefficients gives a device sigma of 1.24 % for MB, and an expected spread of eight words of 1.20 %. The extracted bench's mean spread over 40 samples at tt lies within 3 % of it. The VBIAS kick estimated from MB's gate charge over VBIAS's capacitance, and the VRES kick estimated from the extracted coupling of SWOFF to VRES, each lie within a factor of 1.4 of the bench. The run reports Hand check of the bias bank's word current spread and Hand check of the bias line kick at search start on the extracted bank give the calculations and their runs, and the report Decoupling channel length under the kit's NQS model gives the study of the decoupling's channel length.
 
 Faults
 ------
