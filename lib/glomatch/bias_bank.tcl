@@ -17,7 +17,7 @@ namespace eval glomatch::bias_bank {
     # Metal3 straps from VDDSA to the MB column's rail, row-relative bottom edges in um
     variable strap_levels {2.20 5.90}
 
-    # Sizes: name, type, total width, length, fingers, count and the nets of each device
+    # Arrays of the foot: name, type, width of one device, length and fingers in um, gate net and each device's nets
     # Devices of one entry share a gate and sit in one matched array between two dummies.
     # Each device's nets are drain and source, or drain alone where the sources are a rail.
     variable arrays {
@@ -65,7 +65,7 @@ namespace eval glomatch::bias_bank {
     # The lower copies serve the NMOS row below and the upper copies the turned PMOS row above,
     # so that no riser from one row crosses a riser from the other. Spines and jumpers join the copies.
     variable lower_tracks {IBIAS IFB PD PDB VBIAS VFB VRES}
-    variable upper_tracks {VRES VFB VBIAS PDB PD MASTER VSS VDDSA}
+    variable upper_tracks {VRES VFB VBIAS PDB PD MASTER VSS}
 
     # Spacings in um
     # Arrays stand this far apart outside their wells, which leaves room for the escapes beside each.
@@ -196,22 +196,10 @@ proc glomatch::bias_bank::insert {path dx dy {turn 0}} {
     return [dict create layers $layers labels $labels]
 }
 
-# Bounding box of a placed cell's layers, in um
-proc glomatch::bias_bank::extent {placed {skip {}}} {
-    set rects {}
-    dict for {layer list} [dict get $placed layers] {
-        if {$layer ni $skip} {
-            set rects [concat $rects $list]
-        }
-    }
-    return [glomatch::device::bbox $rects]
-}
-
 # Rectangle of a placed cell's port
 proc glomatch::bias_bank::port_rect {placed name} {
     return [lindex [dict get $placed labels $name] 1]
 }
-
 
 # Centre of a rectangle in um
 proc glomatch::bias_bank::middle {rect axis} {
@@ -568,6 +556,7 @@ proc glomatch::bias_bank::draw {name kind dir} {
     lassign [place_row $entries pmos $cells_x $channel_top] pmos_row pmos_x1 pmos_height
     set rail_top [expr {$channel_top + $pmos_height}]
     lassign [row_box $pmos_row nwell] wx0 wy0 wx1 wy1
+
     # Keep the tap inside the well by its enclosure, and run the rail's Metal1 over the whole row
     tap_rail pmos [expr {$cells_x + 0.40}] [expr {$rail_top - 0.50}] [expr {$pmos_x1 - 0.40}] $rail_top
     paint metal1 $cells_x [expr {$rail_top - 0.50}] $pmos_x1 $rail_top
@@ -602,7 +591,6 @@ proc glomatch::bias_bank::draw {name kind dir} {
     set rail_y $rail_top
     set bars {}
     set cap_x1 $cells_x
-    set well_top $wy1
     set cap_rails {}
     set vss_rails {}
     foreach row $rows {
