@@ -161,7 +161,7 @@ Start Magic with the kit's start-up file, load the package and draw the cells in
 Sign-off
 --------
 
-``signoff run signoff/tcam.toml`` checks DRC, LVS and extraction of the four cells and runs the project's own benches on their extracted netlists. The MLSA, the bias bank and the two blocks are listed in the same configuration with the layouts that they will have, so their checks stay open in ``signoff/pending`` until they are drawn. Every figure below comes from the whole run recorded in ``doc/reports/tcam_signoff.txt``.
+``signoff run signoff/tcam.toml`` checks DRC, LVS and extraction of the four cells and runs the project's own benches on their extracted netlists. The same configuration checks the MLSA cells and the bias banks, and lists the two blocks with the layouts that they will have, so the blocks' checks stay open in ``signoff/pending`` until they are drawn. Every figure below comes from the whole run recorded in ``doc/reports/tcam_signoff.txt``.
 
 .. list-table:: Layout checks
    :header-rows: 1
