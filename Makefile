@@ -9,7 +9,7 @@ CONFIGS := signoff/primitives.toml signoff/tcam.toml
 
 export OMP_NUM_THREADS := 1
 
-.PHONY: all check test structure signoff study study_array m2_sweep bank_figures clean
+.PHONY: all check test structure signoff study study_array study_drawn m2_sweep bank_figures clean
 
 all: $(MAGS)
 
@@ -85,6 +85,20 @@ study_array: build/mag/tcam_array.mag
 	$(STUDY) energy_af_array --at vdd=1.08,1.32 --at temp=0,85 --out build/study/array_grid_energy > $(STUDY_REPORTS)/array_grid_energy.txt
 
 # Sweep M2 of the active-feedback MLSA at tt
+# Run the study's search bench with the drawn bank, MLSA and latch
+# Every cell beside the array is then extracted as well. About 20 minutes of eight cores.
+DRAWN := signoff sim signoff/mlsa_drawn.toml
+DRAWN_CELLS := build/mag/tcam_array.mag build/mag/bias_bank.mag build/mag/mlsa_af.mag build/mag/srcoff_latch.mag
+
+study_drawn: $(DRAWN_CELLS)
+	@mkdir -p $(STUDY_REPORTS)
+	$(DRAWN) search_af_array --out build/study/drawn_corners > $(STUDY_REPORTS)/drawn_corners_search.txt
+	$(DRAWN) search_af_array --at vdd=1.08,1.32 --at temp=0,85 --out build/study/drawn_grid > $(STUDY_REPORTS)/drawn_grid_search.txt
+	for corner in tt ss ff; do \
+	  $(DRAWN) search_af_array --corner $$corner --samples 40 --out build/study/drawn_samples_$$corner \
+	    > $(STUDY_REPORTS)/drawn_samples_$$corner.txt || exit 1; \
+	done
+
 m2_sweep:
 	@mkdir -p $(STUDY_REPORTS)
 	tools/m2_sweep.tcl tt 2/0.13 1/0.26 0.67/0.39 0.5/0.52 0.33/0.78 4/0.13 8/0.13 > $(STUDY_REPORTS)/m2_sweep.txt

@@ -203,6 +203,8 @@ The mean word current lies between 20.02 and 20.42 uA over the grid. The wake-up
 
 The kick bench closes all nine source switches with every match line matching, through the source shut-off latch, so that MLOFF ends the search as it does in the block. VFB and VRES move by more than 5 mV over the whole search, since the matching lines' SP and MLS rise towards 1 V under MF's and M2's gates. These moves are printed and not held to a limit. The MLSA study met every search row with a schematic bank of 600 um2 on VBIAS and 100 um2 on VRES in 5 um channels, which let both lines move further.
 
+The bank's wiring adds about 1.6 fF to each word's SP, most of it between MB's drain and source bars, which run side by side in the matched array. Beside the drawn array at ss, it slows the matching words by 61 ps, and with the MLSA and the latch extracted as well the search misses its sample rows at ss (the MLSA design study, Results with the drawn column and bank).
+
 Hand checks
 -----------
 

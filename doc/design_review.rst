@@ -5,7 +5,7 @@ This table holds the eleven findings of the Design review of the glomatch
 plan, the four cases of a second design review of the glomatch
 architecture, findings 16 and 17 from the Design review's section Probe
 of the candidate, findings 18 to 22 from a fresh review of the chosen
-MLSA, and findings 23 and 24 from the benches of the drawn bias bank. For each one you find the failing case, its severity, the fix
+MLSA, and findings 23 to 25 from the benches of the drawn bias bank. For each one you find the failing case, its severity, the fix
 or the reason for none, and the test or run that covers it.
 
 A finding is high when it gives a wrong search result or when a specification
@@ -377,6 +377,18 @@ Findings
        kick row and 4.26 mV on vbias_search at the points run at tt, ss and
        ff. Sign-off runs the default model, so no row holds this case, and
        ss and ff at 1.32 V, 0 C and at 1.08 V, 85 C were not run.
+   * - 25, extracted cells slow the search
+     - With the extracted bank, MLSA and latch beside the drawn array, t_ml0
+       reaches 1.482 ns at ss, 1.08 V, 85 C, and 14 of 40 samples at ss read
+       more than 1.5 ns, up to 1.606 ns. One sample reads an I_ML1/I_ML0 of
+       0.766. The wiring of the cells loads SP, the MLSA most and the bank
+       by about 1.6 fF a word.
+     - high, two specification rows are missed
+     - The core block must gain about 0.11 ns at ss, by a smaller SP load in
+       the MLSA or more current at an energy cost. It is not mended here.
+     - ``make study_drawn`` (the MLSA design study, Results with the drawn
+       column and bank). The rows stay pending under ``tcam:spec:t_search_mc``
+       and ``tcam:spec:iml_ratio_mc`` until the block's search bench runs.
 
 Points raised and not taken as faults
 -------------------------------------

@@ -141,6 +141,20 @@ The lumped runs were made with the first sizes (M2 2/0.13 um, the single-finger 
    * - ``array_attempts.txt``
      - the sweeps and attempts of the re-sizing, on changed copies of the project (Attempts on the misses)
 
+.. list-table:: Runs with the drawn column and bank
+   :header-rows: 1
+
+   * - Report
+     - Command (``signoff sim signoff/mlsa_drawn.toml`` ...)
+   * - ``drawn_corners_search.txt``
+     - ``search_af_array``, at tt, ss and ff
+   * - ``drawn_grid_search.txt``
+     - ``search_af_array --at vdd=1.08,1.32 --at temp=0,85``
+   * - ``drawn_samples_tt.txt``, ``_ss``, ``_ff``
+     - ``search_af_array --corner CORNER --samples 40``
+
+``signoff/mlsa_drawn.toml`` takes the study's configuration and adds the layouts of ``bias_bank``, ``mlsa_af`` and ``srcoff_latch``, so that its array bench takes every cell beside the array extracted. ``make study_drawn`` runs it, in about 20 minutes on eight cores.
+
 The search set is ``search_af``, ``search_af_sp``, ``search_cr`` and ``ibias_af``. The energy benches run both an active block and the reference, and the grid holds the crossings, so they are not run again there. A first run of the energy benches side by side with the others hit signoff's 30 minute limit per run on the loaded machine, so the study's configuration now allows 120 minutes.
 
 Study netlist
@@ -273,6 +287,39 @@ Every search row holds at every point and in every sample. The thinnest margins 
 The crossings slow-cold and fast-hot at 1.08 V also ran with 40 samples each (Corner study). Neither reads a wrong value. The worst t_ml0 is 1.403 ns and the worst ratio 0.725, both at slow-cold, and the fast-hot crossing leaves 136 mV between SP of a k = 1 line and the onset.
 
 The conventional reference at 5 uA at IBIAS, 20 uA per word, reads every word right at the three corners, and its slowest match takes 1.49 to 1.83 ns (``array_corners_search.txt``). The energy bench sets its current for itself and checks its outputs in the runs whose energy it uses.
+
+Results with the drawn column and bank
+--------------------------------------
+
+Once the bias bank was drawn, the array bench ran again with the extracted bank, MLSA and latch beside the drawn array (``make study_drawn``). Only the wiring between the cells, which the block adds, is still missing. The bank carried its drawn decoupling, 750 um2 on VBIAS, 200 um2 on VFB and 312.5 um2 on VRES in 1 um channels.
+
+.. list-table:: ``mlsa_af`` with the drawn cells, worst values
+   :header-rows: 1
+
+   * - Row (limit)
+     - Grid and corners
+     - 40 at tt
+     - 40 at ss
+     - 40 at ff
+   * - wrong_matches (0)
+     - 0
+     - 0
+     - 0
+     - 0
+   * - t_search (1.5 ns)
+     - 1.482 (ss, 1.08 V, 85 C)
+     - 1.330
+     - 1.606, a miss in 14 samples
+     - 1.138
+   * - iml_ratio (0.75)
+     - 0.707 (ss, 1.08 V, 0 C)
+     - 0.709
+     - 0.766, a miss in one sample
+     - 0.696
+
+The extracted cells slow every matching word, because their wiring loads SP. Runs at ss with one cell extracted at a time, on the study's configuration with a single layout added, read t_ml0 of 1.321 ns with none, 1.289 ns with the latch, 1.381 ns with the bank and 1.454 ns with the MLSA, against 1.482 ns with all three. The bank's share comes from about 1.6 fF of wiring on each word's SP, mostly the coupling between MB's drain and source bars, which run side by side in the matched array. A plain ngspice run of the same deck with those capacitors removed read 1.316 ns. The MLSA's share is larger. These one-cell runs were made on scratch copies of the configuration that are not kept.
+
+The core block must therefore gain about 0.11 ns at ss before its sample rows can hold, or carry more current. A larger I_BIAS speeds the search but costs energy, which already misses its row, and a smaller SP load in the MLSA costs nothing in energy. The block's own search bench decides this, and the rows stay pending until it runs.
 
 Attempts on the misses
 ----------------------
@@ -514,7 +561,8 @@ These are known and left open.
 - A fresh review of the chosen design found five faults, which the design review table holds as findings 18 to 22. A search soon after PD falls reads every word as a match, a 3.6 sigma sample at ff, 1.08 V, 85 C starts a wrong decision on a k = 1 word that the keeper completes after SRCOFF, PD raised during a search lets mismatching words drift to matches, the energy row is missed, and an EN-low gap under 0.25 ns loses a search. The first, third and fifth fall to the search controller's timing, and the second and fourth stay open in the circuit.
 - The bank's steady currents flow whenever PD is low, also between searches: 5 uA in the I_BIAS master, 15 uA in the I_FB master and about 23 uA in the replica, all from VDDSA. The block's own idle row allows 10 uA with PD low and EN low, so the block must either raise PD between searches or share a smaller replica.
 - The thinnest search margins are at ss over the samples: 74 ps on t_search_mc and 0.037 on iml_ratio_mc. Raising I_BIAS speeds the search but raises the ratio, and more I_FB helps the ratio at a cost in energy.
-- The array benches take the array's extracted netlist but the schematics of the MLSAs, the bank and the latch. The MLSAs and the latch are drawn now, but the block that joins them to the array is not, so their wiring is not in any search run.
+- The array benches take the array's extracted netlist but the schematics of the MLSAs, the bank and the latch. ``make study_drawn`` takes all of them extracted and misses t_search_mc and iml_ratio_mc at ss (Results with the drawn column and bank). The wiring between the cells is not in any search run, since the block that adds it is not drawn.
+- The bank's decoupling grew after the array runs, from 600 to 750 um2 on VBIAS and from 100 to 312.5 um2 on VRES, all in 1 um channels instead of 5 um. ``make study_array`` therefore gives other figures than its reports. The schematic bank's t_ml0 at ss moved from 1.328 to 1.321 ns.
 - The samples ran at each corner's own supply and temperature and at the two crossings at 1.08 V. The other grid points have no samples.
 - Each word's bias current comes from ideal sinks at IBIAS and IFB in every bench, as the plan's testbench does, so the bias generator is not part of the study.
 - The reference's search bench runs at 5 uA at IBIAS, which is slower than the active block (1.66 ns at tt). The energy bench finds the reference's current for itself and checks its outputs there, so the search bench's figures of the reference are only a record.

@@ -95,6 +95,8 @@ The sense amplifier of the core block is settled before the block is drawn. `doc
 ```
 make study        # the lumped-line runs, about an hour on eight cores; writes doc/reports/study/
 make study_array  # the runs beside the drawn array's extracted netlist, about 40 minutes on eight cores
+make study_drawn  # the array runs with the drawn bank, MLSA and latch extracted too, about 20 minutes
+make bank_figures # the bias bank's benches on the extracted bank, about a minute
 make m2_sweep     # the M2 size sweep of the planted faults
 ```
 
