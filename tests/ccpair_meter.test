@@ -20,38 +20,10 @@ namespace eval meter {
 file delete -force $meter::rundir
 file mkdir $meter::rundir
 
-# Read a whole file
-proc meter::slurp {path} {
-    set fh [open $path r]
-    set text [read $fh]
-    close $fh
-    return $text
-}
+# Load the shared helpers
+source [file join [file dirname [info script]] meter.tcl]
 
 # Take a deck's control block verbatim
-proc meter::extract_control {path} {
-    if {![file isfile $path]} {
-        error "bench not found: $path"
-    }
-    set block {}
-    set inside 0
-    foreach line [split [slurp $path] \n] {
-        if {!$inside && [regexp -nocase {^\s*\.control\s*$} $line]} {
-            set inside 1
-        }
-        if {$inside} {
-            lappend block $line
-            if {[regexp -nocase {^\s*\.endc\s*$} $line]} {
-                return [join $block \n]
-            }
-        }
-    }
-    if {$inside} {
-        error "unterminated .control block in $path"
-    }
-    error "no .control block in $path"
-}
-
 # Take a deck's lines outside the control block
 proc meter::netlist_lines {path} {
     set out {}
@@ -125,54 +97,8 @@ proc meter::two_crossing_deck {name low high control} {
     return [write_deck $name $text]
 }
 
-# Run ngspice in the run folder and keep its log
-# Return the exit status and the output, so that failing runs can be inspected.
-proc meter::attempt {deck {program ngspice}} {
-    variable rundir
-    if {[auto_execok $program] eq ""} {
-        error "$program not found on PATH"
-    }
-    set ::env(OMP_NUM_THREADS) 1
-    set here [pwd]
-    cd $rundir
-    try {
-        set status [catch {exec $program -b $deck 2>@1} out]
-    } finally {
-        cd $here
-    }
-    set fh [open [file rootname $deck].log w]
-    puts $fh $out
-    close $fh
-    return [list $status $out]
-}
-
 # Run ngspice and demand a clean run
-proc meter::run_ngspice {deck {program ngspice}} {
-    lassign [attempt $deck $program] status out
-    set log [file rootname $deck].log
-    if {$status} {
-        error "$program failed on $deck (see $log)"
-    }
-    if {[regexp -line {^\s*Error\M.*$} $out line]} {
-        error "$program reported an error on $deck: $line"
-    }
-    return $out
-}
-
 # Read one printed figure
-# Match a decimal pattern, since Tcl takes nan, inf and hex as doubles.
-proc meter::figure {out name} {
-    set re "^\\s*[string map {. \\.} $name]\\s*=\\s*(\\S+)\\s*\$"
-    if {![regexp -line -- $re $out -> value]} {
-        error "no '$name =' line in ngspice output"
-    }
-    if {![regexp {^[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?$} $value] ||
-            abs(double($value)) > 1.7976931348623157e308} {
-        error "'$name =' is not a number: $value"
-    }
-    return $value
-}
-
 # Measure a known pair, both figures in mV
 proc meter::measure {name p args} {
     variable bench

@@ -26,24 +26,10 @@ namespace eval meter {
 file delete -force $meter::rundir
 file mkdir $meter::rundir
 
-# Read a whole file
-proc meter::slurp {path} {
-    set fh [open $path r]
-    set text [read $fh]
-    close $fh
-    return $text
-}
+# Load the shared helpers
+source [file join [file dirname [info script]] meter.tcl]
 
 # Write a file into the run folder
-proc meter::write_deck {name text {extension .sp}} {
-    variable rundir
-    set path [file join $rundir $name$extension]
-    set fh [open $path w]
-    puts $fh $text
-    close $fh
-    return $path
-}
-
 # Write a changed copy of the control file and return its path
 proc meter::changed_control {name from to} {
     variable control
@@ -189,54 +175,8 @@ proc meter::hand_values {parts} {
 
 # Running ngspice
 
-# Run ngspice in the run folder and keep its log
-# Return the exit status and the output, so that failing runs can be inspected.
-proc meter::attempt {deck {program ngspice}} {
-    variable rundir
-    if {[auto_execok $program] eq ""} {
-        error "$program not found on PATH"
-    }
-    set ::env(OMP_NUM_THREADS) 1
-    set here [pwd]
-    cd $rundir
-    try {
-        set status [catch {exec $program -b $deck 2>@1} out]
-    } finally {
-        cd $here
-    }
-    set fh [open [file rootname $deck].log w]
-    puts $fh $out
-    close $fh
-    return [list $status $out]
-}
-
 # Run ngspice and demand a clean run
-proc meter::run_ngspice {deck {program ngspice}} {
-    lassign [attempt $deck $program] status out
-    set log [file rootname $deck].log
-    if {$status} {
-        error "$program failed on $deck (see $log)"
-    }
-    if {[regexp -line {^\s*Error\M.*$} $out line]} {
-        error "$program reported an error on $deck: $line"
-    }
-    return $out
-}
-
 # Read one printed figure
-# Match a decimal pattern, since Tcl takes nan, inf and hex as doubles.
-proc meter::figure {out name} {
-    set re "^\\s*[string map {. \\.} $name]\\s*=\\s*(\\S+)\\s*\$"
-    if {![regexp -line -- $re $out -> value]} {
-        error "no '$name =' line in ngspice output"
-    }
-    if {![regexp {^[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?$} $value] ||
-            abs(double($value)) > 1.7976931348623157e308} {
-        error "'$name =' is not a number: $value"
-    }
-    return $value
-}
-
 # Measure a known deck, all figures as a dict
 proc meter::measure {name parts} {
     variable figures
