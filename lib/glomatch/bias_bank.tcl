@@ -79,9 +79,8 @@ namespace eval glomatch::bias_bank {
     # Keep other n-wells this far from the right edge, as the MLSA's VDDML well comes within 0.21 um of its left edge
     variable well_keepout 1.65
 
-    # Drawn state
+    # Box that the ring encloses, set by the last drawing
     variable inner_box {}
-    variable ports {}
 }
 
 # Paint one rectangle in um
@@ -372,8 +371,8 @@ proc glomatch::bias_bank::paint_tracks {extra} {
 }
 
 # Keep the tracks that a kind of bank uses, in the channel's order
-proc glomatch::bias_bank::used_tracks {order entries type extra} {
-    set used $extra
+proc glomatch::bias_bank::used_tracks {order entries type} {
+    set used {}
     foreach entry $entries {
         lassign $entry key entry_type path gate nets
         if {$entry_type ne $type} {
@@ -495,7 +494,6 @@ proc glomatch::bias_bank::draw {name kind dir} {
     variable tracks
     variable reach
     variable inner_box
-    variable ports
     set path [file join $dir $name.mag]
     set tracks [dict create]
     set reach [dict create]
@@ -542,12 +540,8 @@ proc glomatch::bias_bank::draw {name kind dir} {
     set vss_port [list $cells_x $inner $nmos_x1 [expr {$inner + 0.50}]]
 
     # Stack the channel's tracks
-    set lower [used_tracks $lower_tracks $entries nmos {IBIAS IFB VBIAS VFB VRES}]
-    set upper [used_tracks $upper_tracks $entries pmos {VBIAS VFB VRES}]
-    if {$kind ne "active"} {
-        set lower [lsearch -all -inline -not -regexp $lower {^(IFB|VFB|VRES)$}]
-        set upper [lsearch -all -inline -not -regexp $upper {^(VFB|VRES)$}]
-    }
+    set lower [used_tracks $lower_tracks $entries nmos]
+    set upper [used_tracks $upper_tracks $entries pmos]
     set top [place_tracks [expr {$ny1 + 0.45}] $lower lower]
     set top [place_tracks $top $upper upper]
     set channel_top [expr {$top - $track_pitch + 0.20 + 0.45}]
