@@ -706,6 +706,7 @@ proc glomatch::bias_bank::draw {name kind dir} {
     # Strap the column's rail to the VDDSA spine
     set rail_x [middle [port_rect $column VDD] x]
     set spine [dict get $spines VDDSA]
+    set straps {}
     for {set word 0} {$word < $words} {incr word} {
         foreach level $strap_levels {
             set y [expr {$foot + $word * $pitch + $level}]
@@ -715,6 +716,7 @@ proc glomatch::bias_bank::draw {name kind dir} {
             via2 $spine [expr {$y + 0.10}]
             line $y [expr {$spine - 0.15}] [expr {$rail_x + 0.15}]
             stack $rail_x [expr {$y + 0.10}]
+            lappend straps [format "%.3f %.3f %.3f %.3f" [expr {$spine - 0.15}] $y [expr {$rail_x + 0.15}] [expr {$y + 0.20}]]
         }
     }
 
@@ -785,8 +787,9 @@ proc glomatch::bias_bank::draw {name kind dir} {
         incr index
     }
 
-    # Record the pitch and save
+    # Record the pitch and the VDDSA straps, which the block reaches from above on Metal4
     property glomatch_pitch "[format %.3f $width] $pitch"
+    property glomatch_vddsa_straps [join $straps]
     return [glomatch::save_cell $path]
 }
 

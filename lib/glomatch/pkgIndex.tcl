@@ -13,4 +13,5 @@ package ifneeded glomatch 0.1 [list apply {{dir} {
     source [file join $dir mlsa.tcl]
     source [file join $dir srcoff_latch.tcl]
     source [file join $dir bias_bank.tcl]
+    source [file join $dir block.tcl]
 }} $dir]

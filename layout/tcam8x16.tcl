@@ -1,0 +1,4 @@
+# tcam8x16 layout
+
+# Tile the bias bank, the MLSA column and the array into the core block
+glomatch::block::active tcam8x16 -dir $folder

@@ -1,0 +1,4 @@
+# tcam8x16_cr layout
+
+# Tile the conventional bank, MLSA column and array into the reference block
+glomatch::block::conventional tcam8x16_cr -dir $folder
