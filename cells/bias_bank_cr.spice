@@ -19,7 +19,7 @@ XPBC IBIAS PD VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 XPBU VBIAS PDB VDDSA VDDSA sg13_lv_pmos w=0.5u l=0.13u
 
 * Decouple the bias line
-XCB VDDSA VBIAS VDDSA VDDSA sg13_lv_pmos w=10u l=1u m=75
+XCB VDDSA VBIAS VDDSA VDDSA sg13_lv_pmos w=10u l=1u m=125
 
 * Source I_BIAS into each word
 XMB0 D0 VBIAS S0 VDDSA sg13_lv_pmos w=2u l=0.5u ng=4

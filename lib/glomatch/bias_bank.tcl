@@ -61,6 +61,20 @@ namespace eval glomatch::bias_bank {
         VRES  nmos 12.5 1 25
     }
 
+    # Decoupling rows of the conventional bank
+    # Its VBIAS carries the active bank's whole decoupling area, which also fills its tile to the
+    # kit's diffusion density.
+    variable conventional_decoupling {
+        VBIAS pmos 10   1 25
+        VBIAS pmos 10   1 25
+        VBIAS pmos 10   1 25
+        VBIAS pmos 10   1 25
+        VBIAS pmos 10   1 25
+    }
+
+    # Widening of each decoupling strip's Metal1 on either side in um
+    variable strip_widening 0.30
+
     # Channel tracks, bottom to top
     # The lower copies serve the NMOS row below and the upper copies the turned PMOS row above,
     # so that no riser from one row crosses a riser from the other. Spines and jumpers join the copies.
@@ -436,6 +450,7 @@ proc glomatch::bias_bank::row_box {placed {only {}}} {
 # Draw a decoupling row of one device
 # Returns the gate bar and the device's x extent.
 proc glomatch::bias_bank::decoupling_row {type width length fingers x base rail_top dir} {
+    variable strip_widening
     set grid $::glomatch::grid_um
     set geometry [glomatch::device::generate $type $width $length $fingers [file join $dir .glomatch_decoupling]]
     lassign [dict get $geometry body] bx0 by0 bx1 by1
@@ -444,9 +459,12 @@ proc glomatch::bias_bank::decoupling_row {type width length fingers x base rail_
     glomatch::device::place $geometry $dx $dy
 
     # Run every strip down to the rail below
+    # Widen each strip over the gates' edges as well, which adds Metal1 for the tile's density and
+    # gate capacitance to the decoupling. Stop short of the gate pads at the top.
     foreach strip [dict get $geometry strips] {
         lassign [lmap value [glomatch::device::shift $strip $dx $dy] {expr {$value * $grid}}] sx0 sy0 sx1 sy1
         paint metal1 $sx0 [expr {$rail_top - 0.10}] $sx1 [expr {$sy0 + 0.05}]
+        paint metal1 [expr {$sx0 - $strip_widening}] [expr {$rail_top - 0.10}] [expr {$sx1 + $strip_widening}] [expr {$sy1 - 0.20}]
     }
 
     # Join the gate pads in one bar
@@ -480,6 +498,7 @@ proc glomatch::bias_bank::draw {name kind dir} {
     variable conventional
     variable output
     variable decoupling
+    variable conventional_decoupling
     variable lower_tracks
     variable upper_tracks
     variable track_pitch
@@ -505,10 +524,8 @@ proc glomatch::bias_bank::draw {name kind dir} {
     set mb_path [glomatch::matched_array ${name}_mb -type pmos -w $mb_width -l $mb_length -fingers $mb_fingers \
         -count $words -pitch $pitch -sources separate -direction column -dir $dir]
     set rows {}
-    foreach {net type width length fingers} $decoupling {
-        if {$kind eq "active" || $net eq "VBIAS"} {
-            lappend rows [list $net $type $width $length $fingers]
-        }
+    foreach {net type width length fingers} [expr {$kind eq "active" ? $decoupling : $conventional_decoupling}] {
+        lappend rows [list $net $type $width $length $fingers]
     }
 
     # Generate the decoupling devices before the cell opens

@@ -22,6 +22,11 @@ namespace eval glomatch::block {
     # Latch stubs that reach the column, in their order of jog levels
     variable latch_nets {MLOFF VDDSA RST SWOFF EN}
 
+    # VSS plates over the bank's decoupling: gap to other Metal3, and the ring's margin and width in um
+    variable plate_gap 0.60
+    variable ring_margin 0.05
+    variable ring_width 0.50
+
     # Top band in um above the rows
     # The VSS bus runs over the MLSA column and the array, and the pins leave at the top edge.
     variable vss_bus {0.78 1.38}
@@ -152,6 +157,9 @@ proc glomatch::block::draw {name kind dir} {
     variable jogs
     variable latch_nets
     variable vss_bus
+    variable plate_gap
+    variable ring_margin
+    variable ring_width
     variable kinds
     variable places
     set foot $::glomatch::sl_driver::height
@@ -255,6 +263,24 @@ proc glomatch::block::draw {name kind dir} {
         cut via3 $vddsa_x $drop_y
         cut via2 $vddsa_x $drop_y
         paint metal3 [expr {$vddsa_x - 0.15}] [expr {$drop_y - 0.25}] [expr {$vddsa_x + 0.15}] [expr {$drop_y + 0.25}]
+    }
+
+    # Shield the bank's decoupling with VSS plates on Metal3
+    # Each plate fills a row's band between the MLSO and VDDML lanes and stops short of the bank's
+    # straps. Two stacks on the ring tie it to VSS. The plates bring the tile to the kit's Metal3 density.
+    set plate_x1 [expr {min([lindex $straps 0], $column_x) - $plate_gap}]
+    set lane_top [lindex [dict get $::glomatch::mlsa::stubs VDDML] 1]
+    set lane_bottom [lindex [dict get $::glomatch::mlsa::stubs MLSO] 0]
+    set ring_x [expr {$ring_margin + $ring_width / 2.0}]
+    for {set word 0} {$word < $words} {incr word} {
+        set y0 [expr {[lindex $rows $word] + $lane_top + $plate_gap}]
+        set y1 [expr {min([lindex $rows $word] + $pitch + $lane_bottom - $plate_gap, [lindex $bank_box 3] - 0.60)}]
+        paint metal3 [expr {$ring_x - 0.20}] $y0 $plate_x1 $y1
+        foreach y [list [expr {$y0 + 0.50}] [expr {$y1 - 0.50}]] {
+            cut via1 $ring_x $y
+            cut via2 $ring_x $y
+            paint metal2 [expr {$ring_x - 0.14}] [expr {$y - 0.26}] [expr {$ring_x + 0.14}] [expr {$y + 0.26}]
+        }
     }
 
     # Run MLOFF from the dummy word's output down its track to the foot
@@ -392,6 +418,68 @@ proc glomatch::block::draw {name kind dir} {
     set places [dict create column_x $column_x array_x $array_x right $right top $top rows $rows latch_x $latch_left]
 
     # Save the cell
+    return [glomatch::save_cell $path]
+}
+
+# Add the kit's metal, diffusion and poly fill to a drawn block
+# Usage: glomatch::block::fill NAME -dir FOLDER -gds GDS_FOLDER
+# Magic's patternfill output style draws the fill of a flattened copy into a GDS file of its own, and
+# the block places a cell that stands for that file. Extraction sees no shape of it, and the block's
+# GDS carries the fill unchanged.
+proc glomatch::block::fill {name args} {
+    set options [glomatch::options {dir . gds . kit ihp-sg13g2} $args]
+    dict with options {}
+    glomatch::check_kit $kit
+    set path [file join $dir $name.mag]
+    if {![file exists $path]} {
+        glomatch::fail "cell $name is not drawn in $dir"
+    }
+    set fill ${name}_fill
+    set fill_gds [file normalize [file join $gds $fill.gds]]
+    file mkdir $gds
+    file delete $fill_gds
+
+    # Flatten a copy of the block and write its fill
+    set here [pwd]
+    cd $dir
+    try {
+        load $name -silent
+    } finally {
+        cd $here
+    }
+    select top cell
+    set bounds [box values]
+    flatten -nolabels $fill
+    load $fill -silent
+    set style [cif list ostyle]
+    cif ostyle patternfill()
+    try {
+        gds write $fill_gds
+    } finally {
+        cif ostyle $style
+    }
+    if {![file exists $fill_gds]} {
+        glomatch::fail "Magic wrote no fill for $name"
+    }
+
+    # Turn the copy into a view of the fill file
+    select top cell
+    erase *
+    box values {*}$bounds
+    magic::paint comment
+    property FIXED_BBOX [join $bounds]
+    property GDS_FILE $fill_gds
+    property GDS_START 0
+    glomatch::save_cell [file join $dir $fill.mag]
+
+    # Place the fill in the block
+    cd $dir
+    try {
+        load $name -silent
+    } finally {
+        cd $here
+    }
+    glomatch::tcam::place $fill XF 0 0
     return [glomatch::save_cell $path]
 }
 
