@@ -9,7 +9,7 @@ CONFIGS := signoff/primitives.toml signoff/tcam.toml
 
 export OMP_NUM_THREADS := 1
 
-.PHONY: all check test structure signoff study study_array study_drawn m2_sweep bank_figures clean
+.PHONY: all check test structure signoff study study_array study_drawn m2_sweep bank_figures cost crossings clean
 
 all: $(MAGS)
 
@@ -116,6 +116,33 @@ bank_figures: build/mag/bias_bank.mag build/mag/mlsa_af.mag build/mag/srcoff_lat
 	  echo "Written by make bank_figures at commit $$(git rev-parse --short HEAD) from"; \
 	  echo "signoff sim signoff/tcam.toml $(BANK_BENCHES) --out build/bank_figures"; echo; \
 	  signoff sim signoff/tcam.toml $(BANK_BENCHES) --out build/bank_figures; } > doc/reports/bank_bench_figures.txt
+
+# Time one search of the extracted core block at tt on one core
+# A benchmark for the CI budget, not a timed test. It includes the extraction that signoff sim runs first.
+BLOCKS := build/mag/tcam8x16.mag build/mag/tcam8x16_cr.mag
+
+cost: $(BLOCKS)
+	@mkdir -p doc/reports
+	@/usr/bin/time -f "%U %S %e" -o build/cost.time \
+	  signoff sim signoff/tcam.toml search --corner tt -j 1 --out build/cost > build/cost.txt || { cat build/cost.txt; exit 1; }
+	@{ echo "Cost of one search of the extracted core block"; echo; \
+	  echo "Written by make cost at commit $$(git rev-parse --short HEAD) from"; \
+	  echo "signoff sim signoff/tcam.toml search --corner tt -j 1 --out build/cost"; echo; \
+	  grep '^search' build/cost.txt; echo; \
+	  read user system wall < build/cost.time; \
+	  echo "cpu_seconds = $$user (user) + $$system (system), wall_seconds = $$wall, with the extraction of both blocks"; \
+	  echo "ngspice $$(grep -h -o 'Total analysis time (seconds) = [0-9.]*' build/cost/*/run.log | head -1)"; \
+	} > doc/reports/block_cost.txt
+	@cat doc/reports/block_cost.txt
+
+# Run the block's search bench at the crossings slow-cold and fast-hot at low supply
+# Forty samples at each, outside CI. About 20 minutes of eight cores.
+crossings: $(BLOCKS)
+	@mkdir -p doc/reports
+	signoff sim signoff/tcam.toml search --corner ss --at vdd=1.08 --at temp=0 --samples 40 --out build/crossings/slow_cold \
+	  > doc/reports/block_slow_cold.txt
+	signoff sim signoff/tcam.toml search --corner ff --at vdd=1.08 --at temp=85 --samples 40 --out build/crossings/fast_hot \
+	  > doc/reports/block_fast_hot.txt
 
 clean:
 	rm -rf build

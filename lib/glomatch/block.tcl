@@ -77,6 +77,30 @@ proc glomatch::block::cell_property {cell folder key} {
     return $value
 }
 
+# Make sure a part is drawn, and reread one that Magic already holds
+# Magic's load reads a file only when the cell is not in memory yet. A flush rereads the file that
+# the cell came from, so draw the blocks of one Magic session from one folder.
+proc glomatch::block::fresh_part {cell folder} {
+    if {![file exists [file join $folder $cell.mag]]} {
+        glomatch::fail "cell $cell is not drawn in $folder"
+    }
+    if {$cell in [cellname list allcells]} {
+        flush $cell
+    }
+}
+
+# Start a cell empty, with no file and no instance left from an earlier drawing
+proc glomatch::block::fresh_cell {name path} {
+    file delete $path
+    if {$name in [cellname list allcells]} {
+        cellname delete $name
+    }
+    load $name -silent
+    select top cell
+    erase *
+    box 0 0 0 0
+}
+
 # Read the bounding box of a cell's file in um
 # Magic's box values come in um under the kit's start-up file.
 proc glomatch::block::cell_box {cell folder} {
@@ -173,10 +197,8 @@ proc glomatch::block::draw {name kind dir} {
     # Read the parts before the block is opened
     # Add their folder to the search path, since the GDS and extraction reload the array's own cells.
     addpath [file normalize $dir]
-    foreach part [list $bank $mlsa srcoff_latch tcam_array] {
-        if {![file exists [file join $dir $part.mag]]} {
-            glomatch::fail "cell $part is not drawn in $dir"
-        }
+    foreach part [list $bank $mlsa srcoff_latch tcam_array tcam_cell tcam_dummy sl_driver] {
+        fresh_part $part $dir
     }
     set bank_width [lindex [cell_property $bank $dir glomatch_pitch] 0]
     set bank_box [cell_box $bank $dir]
@@ -203,10 +225,7 @@ proc glomatch::block::draw {name kind dir} {
     set enable_box [label_um sl_driver $dir SLEN]
 
     # Start the cell empty
-    load $name -silent
-    select top cell
-    erase *
-    box 0 0 0 0
+    fresh_cell $name $path
 
     # Place the bank, the column, the latch and the array
     set column_x $bank_width
@@ -437,7 +456,10 @@ proc glomatch::block::fill {name args} {
     set fill ${name}_fill
     set fill_gds [file normalize [file join $gds $fill.gds]]
     file mkdir $gds
-    file delete $fill_gds
+    file delete $fill_gds [file join $dir $fill.mag]
+    if {$fill in [cellname list allcells]} {
+        cellname delete $fill
+    }
 
     # Flatten a copy of the block and write its fill
     set here [pwd]
@@ -449,7 +471,13 @@ proc glomatch::block::fill {name args} {
     }
     select top cell
     set bounds [box values]
+    if {[lsearch -glob [cellname list children $name] ${fill}*] >= 0} {
+        glomatch::fail "cell $name already holds a fill"
+    }
     flatten -nolabels $fill
+    if {$fill ni [cellname list allcells]} {
+        glomatch::fail "Magic did not flatten $name into $fill"
+    }
     load $fill -silent
     set style [cif list ostyle]
     cif ostyle patternfill()
