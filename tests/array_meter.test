@@ -376,14 +376,15 @@ proc meter::pwl_at {points t} {
 }
 
 # Read the stimulus's sources as PWL points in ps and V
+# A B source's pwl() of time lists its corners as the arguments after time.
 proc meter::stimulus_sources {path} {
     variable supply
     set text [regsub -all {\n\+} [slurp $path] " "]
     set sources [dict create]
     foreach line [split $text \n] {
-        if {[regexp {^V(\S+)\s+(\S+)\s+0\s+PWL\((.*)\)\s*$} $line -> - node body]} {
+        if {[regexp {^B(\S+)\s+(\S+)\s+0\s+V\s*=\s*pwl\(time,(.*)\)\s*$} $line -> - node body]} {
             set points {}
-            foreach {time value} [string map [list "\{vdd\}" $supply] $body] {
+            foreach {time value} [split [string map [list "\{vdd\}" $supply " " ""] $body] ,] {
                 lappend points [expr {[string map {p ""} $time] + 0.0}] [expr {$value + 0.0}]
             }
             dict set sources $node $points
@@ -410,9 +411,9 @@ test array_meter-0.2 {bench includes the stimulus and this control block} -body 
     set found
 } -result {array_stimulus.inc array.control}
 
-test array_meter-0.3 {control block runs to the stimulus's end with the step capped at 20 ps} -body {
+test array_meter-0.3 {control block runs to the stimulus's end with the step capped at 30 ps} -body {
     regexp -all -inline -nocase -line {^\s*tran\s+.*$} [meter::extract_control $meter::control]
-} -result {{tran 10p $&stop_time 0 20p}}
+} -result {{tran 10p $&stop_time 0 30p}}
 
 # Compare the deck's instance with the subcircuit's ports, VSS on node 0
 test array_meter-0.4 {bench connects every tcam_array port to the net of its name} -body {
@@ -725,7 +726,7 @@ test array_meter-4.16 {a netlist error fails with no figure} -body {
 
 test array_meter-4.17 {control block with a garbled transient fails with no figure} -body {
     set parts [meter::defaults]
-    dict set parts include [meter::changed_control garbled_tran {tran 10p $&stop_time 0 20p} "tran 10p"]
+    dict set parts include [meter::changed_control garbled_tran {tran 10p $&stop_time 0 30p} "tran 10p"]
     meter::failure garbled_tran $parts
 } -result {1 1 {}}
 
@@ -839,6 +840,27 @@ test array_meter-5.3 {the stimulus writes what it reads, and every pass-2 write 
         }
     }
     if {$read != 32} {lappend problems "$read read pulses"}
+    expr {[llength $problems] ? $problems : "ok"}
+} -result ok
+
+# Keep the stimulus free of breakpoints
+# A PWL source would make ngspice restart its step at every corner, and a pwl() that ends before
+# the run would carry its last slope on.
+test array_meter-5.4 {every changing source is a B source whose last corner is the run's end} -body {
+    set text [regsub -all {\n\+} [meter::slurp $meter::stimulus] " "]
+    set stop [expr {round([dict get [meter::stimulus_vectors $meter::stimulus] stop_time]*1e12)}]
+    set sources [meter::stimulus_sources $meter::stimulus]
+    set nodes DRIVE
+    for {set row 0} {$row < 16} {incr row} {lappend nodes [meter::word_line $row]}
+    for {set column 0} {$column < 16} {incr column} {lappend nodes BL_SOURCE$column BLB_SOURCE$column}
+    set problems [regexp -all -inline -nocase -line {^V\S+\s+\S+\s+0\s+PWL\(.*$} $text]
+    foreach node $nodes {
+        if {![dict exists $sources $node]} {
+            lappend problems "no source of $node"
+        } elseif {round([lindex [dict get $sources $node] end-1]) != $stop} {
+            lappend problems "$node ends before the run"
+        }
+    }
     expr {[llength $problems] ? $problems : "ok"}
 } -result ok
 
