@@ -8,17 +8,18 @@ Vdd VDD 0 {vdd}
 Vslen SLEN 0 {vdd}
 
 * Write X into every cell
-* All word lines rise together with BL low and BLB high, which writes D0 = D1 = 0.
+* All word lines rise together with BL low and BLB high for 500 ps, which writes D0 = D1 = 0.
 * BL then returns to VDD, as it is precharged during a search.
-Vwl WL 0 PWL(0 0 0.2n 0 0.25n {vdd} 1.2n {vdd} 1.25n 0)
-Vbl BL 0 PWL(0 0 1.5n 0 1.55n {vdd})
+Vwl WL 0 PWL(0 0 0.1n 0 0.15n {vdd} 0.65n {vdd} 0.7n 0)
+Vbl BL 0 PWL(0 0 0.9n 0 0.95n {vdd})
 Vblb BLB 0 {vdd}
 
 * Step the two keys
 * The testbench drives KEY0 and KEY15 from one ideal source with edges of 20 ps, 0 to 100 %.
 * The other keys stay low, and the match lines are held at 0 V, where a conducting compare
-* device puts its whole channel on the search line.
-Vstep STEP 0 PWL(0 0 2n 0 2.02n {vdd} 4n {vdd} 4.02n 0)
+* device puts its whole channel on the search line. Each step comes 1 ns after the last event,
+* where the lines have settled within 0.1 mV at ss.
+Vstep STEP 0 PWL(0 0 1.4n 0 1.42n {vdd} 2.4n {vdd} 2.42n 0)
 
 * Place the array
 Xdut STEP 0 0 0 0 0 0 0 0 0 0 0 0 0 0 STEP SLEN 0 0 0 0 0 0 0 0 0 WL WL WL WL WL WL WL WL WL WL WL

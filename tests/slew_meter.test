@@ -97,8 +97,8 @@ proc meter::pwl_source {name node points} {
 
 # Default known circuit
 # Each line is an RC: a switch that the key step closes pulls it through R up to a top level, and
-# another pulls it through R down to a bottom level, on C. SL goes up when STEP rises at 2 ns and
-# SLB when it falls at 4 ns. A line given as pwl is a voltage source instead.
+# another pulls it through R down to a bottom level, on C. SL goes up when STEP rises at 1.4 ns and
+# SLB when it falls at 2.4 ns. A line given as pwl is a voltage source instead.
 proc meter::defaults {} {
     variable supply
     set line [dict create kind rc up 1000 down 1000 cap 20e-15 top $supply bottom 0]
@@ -283,14 +283,14 @@ test slew-1.4 {the slowest edges on the middle lines SLB0 and SL15 are the figur
     meter::check [meter::measure middle_lines $parts] [meter::hand_values $parts]
 } -result ok
 
-# Ramp SL15 over 100 ps each way after a 0.4 V glitch at 1 ns, and dip SLB15 to 0.8 V at 1 ns,
-# so a meter that times from the first crossing reads about 1 ns
+# Ramp SL15 over 100 ps each way after a 0.4 V glitch at 0.6 ns, and dip SLB15 to 0.8 V at 0.6 ns,
+# so a meter that times from the first crossing reads about 800 ps
 test slew-1.5 {a glitch before an edge does not stretch it} -body {
     set parts [meter::defaults]
-    dict set parts sl15 {kind pwl points {0 0 1000 0 1010 0.4 1100 0.4 1110 0 2010 0 2110 1.2 4010 1.2
-        4110 0} edges {80 80}}
-    dict set parts slb15 {kind pwl points {0 1.2 1000 1.2 1010 0.8 1100 0.8 1110 1.2 2010 1.2 2110 0
-        4010 0 4110 1.2} edges {80 80}}
+    dict set parts sl15 {kind pwl points {0 0 600 0 610 0.4 700 0.4 710 0 1410 0 1510 1.2 2410 1.2
+        2510 0} edges {80 80}}
+    dict set parts slb15 {kind pwl points {0 1.2 600 1.2 610 0.8 700 0.8 710 1.2 1410 1.2 1510 0
+        2410 0 2510 1.2} edges {80 80}}
     meter::check [meter::measure glitch $parts] {sl_rise_ps 80 sl_fall_ps 80}
 } -result ok
 
@@ -352,19 +352,19 @@ test slew-3.2 {missing supply node fails with no figure} -body {
 
 test slew-3.3 {a line that never falls fails with no figure} -body {
     set parts [meter::defaults]
-    dict set parts sl0 {kind pwl points {0 0 2010 0 2060 1.2} edges {40 0}}
+    dict set parts sl0 {kind pwl points {0 0 1410 0 1460 1.2} edges {40 0}}
     meter::failure never_falls $parts $meter::figures
 } -result {1 1 {}}
 
 test slew-3.4 {a line that never rises fails with no figure} -body {
     set parts [meter::defaults]
-    dict set parts slb0 {kind pwl points {0 1.2 2010 1.2 2060 0} edges {0 40}}
+    dict set parts slb0 {kind pwl points {0 1.2 1410 1.2 1460 0} edges {0 40}}
     meter::failure never_rises $parts $meter::figures
 } -result {1 1 {}}
 
 test slew-3.5 {control block with a garbled transient fails with no figure} -body {
     set parts [meter::defaults]
-    dict set parts include [meter::changed_control garbled_tran "tran 1p 5n 0 3p" "tran 1p"]
+    dict set parts include [meter::changed_control garbled_tran "tran 1p 3.2n 0 5p" "tran 1p"]
     meter::failure garbled_tran $parts $meter::figures
 } -result {1 1 {}}
 
