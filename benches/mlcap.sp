@@ -14,10 +14,10 @@ Vdd VDD 0 {vdd}
 Vslen SLEN 0 {vdd}
 
 * Write X into every cell
-* All word lines rise together with BL low and BLB high, which writes D0 = D1 = 0.
+* All word lines rise together with BL low and BLB high for 500 ps, which writes D0 = D1 = 0.
 * BL then returns to VDD, as it is precharged during a search.
-Vwl WL 0 PWL(0 0 1n 0 1.05n {vdd} 3n {vdd} 3.05n 0)
-Vbl BL 0 PWL(0 0 3.5n 0 3.55n {vdd})
+Vwl WL 0 PWL(0 0 0.1n 0 0.15n {vdd} 0.65n {vdd} 0.7n 0)
+Vbl BL 0 PWL(0 0 0.9n 0 0.95n {vdd})
 Vblb BLB 0 {vdd}
 
 * Place the array
@@ -26,17 +26,17 @@ Xdut 0 VDD 0 VDD 0 VDD 0 VDD 0 VDD 0 VDD 0 VDD 0 VDD SLEN ML0 ML1 ML2 ML3 ML4 ML
 + BLB BLB BLB BLB BLB BLB BLB BLB BLB BLB BLB BLB BLB BLB VDD 0 tcam_array
 
 * Hold each line at 0 V outside its own slot
-* The testbench holds the lines with ideal switches of 1 Ohm. Word k has 5 + 12 k ns to 16.5 + 12 k ns.
+* The testbench holds the lines with ideal switches of 1 Ohm. Word k has 2 + 6 k ns to 7.5 + 6 k ns.
 .model hold_switch sw vt=0.5 vh=0.1 ron=1 roff=1e12
-Vhold0 HOLD0 0 PWL(0 1 5n 1 5.01n 0 16.5n 0 16.51n 1)
-Vhold1 HOLD1 0 PWL(0 1 17n 1 17.01n 0 28.5n 0 28.51n 1)
-Vhold2 HOLD2 0 PWL(0 1 29n 1 29.01n 0 40.5n 0 40.51n 1)
-Vhold3 HOLD3 0 PWL(0 1 41n 1 41.01n 0 52.5n 0 52.51n 1)
-Vhold4 HOLD4 0 PWL(0 1 53n 1 53.01n 0 64.5n 0 64.51n 1)
-Vhold5 HOLD5 0 PWL(0 1 65n 1 65.01n 0 76.5n 0 76.51n 1)
-Vhold6 HOLD6 0 PWL(0 1 77n 1 77.01n 0 88.5n 0 88.51n 1)
-Vhold7 HOLD7 0 PWL(0 1 89n 1 89.01n 0 100.5n 0 100.51n 1)
-Vhold8 HOLD8 0 PWL(0 1 101n 1 101.01n 0 112.5n 0 112.51n 1)
+Vhold0 HOLD0 0 PWL(0 1 2n 1 2.01n 0 7.5n 0 7.51n 1)
+Vhold1 HOLD1 0 PWL(0 1 8n 1 8.01n 0 13.5n 0 13.51n 1)
+Vhold2 HOLD2 0 PWL(0 1 14n 1 14.01n 0 19.5n 0 19.51n 1)
+Vhold3 HOLD3 0 PWL(0 1 20n 1 20.01n 0 25.5n 0 25.51n 1)
+Vhold4 HOLD4 0 PWL(0 1 26n 1 26.01n 0 31.5n 0 31.51n 1)
+Vhold5 HOLD5 0 PWL(0 1 32n 1 32.01n 0 37.5n 0 37.51n 1)
+Vhold6 HOLD6 0 PWL(0 1 38n 1 38.01n 0 43.5n 0 43.51n 1)
+Vhold7 HOLD7 0 PWL(0 1 44n 1 44.01n 0 49.5n 0 49.51n 1)
+Vhold8 HOLD8 0 PWL(0 1 50n 1 50.01n 0 55.5n 0 55.51n 1)
 
 Shold0 ML0 0 HOLD0 0 hold_switch
 Shold1 ML1 0 HOLD1 0 hold_switch
@@ -49,17 +49,18 @@ Shold7 ML7 0 HOLD7 0 hold_switch
 Shold8 ML8 0 HOLD8 0 hold_switch
 
 * Charge the line from 10 uA in its slot
-* The ideal source starts 100 ps into the slot, and Vcharge senses its current.
+* The ideal source starts as the switch opens, and Vcharge senses its current. A slot of 5.5 ns
+* takes a line of 110 fF to 0.5 V, and the dummy word's line is about 70 fF.
 .param i_charge=10u
-Icharge0 0 FEED0 PWL(0 0 5.1n 0 5.11n {i_charge} 16.5n {i_charge} 16.51n 0)
-Icharge1 0 FEED1 PWL(0 0 17.1n 0 17.11n {i_charge} 28.5n {i_charge} 28.51n 0)
-Icharge2 0 FEED2 PWL(0 0 29.1n 0 29.11n {i_charge} 40.5n {i_charge} 40.51n 0)
-Icharge3 0 FEED3 PWL(0 0 41.1n 0 41.11n {i_charge} 52.5n {i_charge} 52.51n 0)
-Icharge4 0 FEED4 PWL(0 0 53.1n 0 53.11n {i_charge} 64.5n {i_charge} 64.51n 0)
-Icharge5 0 FEED5 PWL(0 0 65.1n 0 65.11n {i_charge} 76.5n {i_charge} 76.51n 0)
-Icharge6 0 FEED6 PWL(0 0 77.1n 0 77.11n {i_charge} 88.5n {i_charge} 88.51n 0)
-Icharge7 0 FEED7 PWL(0 0 89.1n 0 89.11n {i_charge} 100.5n {i_charge} 100.51n 0)
-Icharge8 0 FEED8 PWL(0 0 101.1n 0 101.11n {i_charge} 112.5n {i_charge} 112.51n 0)
+Icharge0 0 FEED0 PWL(0 0 2n 0 2.01n {i_charge} 7.5n {i_charge} 7.51n 0)
+Icharge1 0 FEED1 PWL(0 0 8n 0 8.01n {i_charge} 13.5n {i_charge} 13.51n 0)
+Icharge2 0 FEED2 PWL(0 0 14n 0 14.01n {i_charge} 19.5n {i_charge} 19.51n 0)
+Icharge3 0 FEED3 PWL(0 0 20n 0 20.01n {i_charge} 25.5n {i_charge} 25.51n 0)
+Icharge4 0 FEED4 PWL(0 0 26n 0 26.01n {i_charge} 31.5n {i_charge} 31.51n 0)
+Icharge5 0 FEED5 PWL(0 0 32n 0 32.01n {i_charge} 37.5n {i_charge} 37.51n 0)
+Icharge6 0 FEED6 PWL(0 0 38n 0 38.01n {i_charge} 43.5n {i_charge} 43.51n 0)
+Icharge7 0 FEED7 PWL(0 0 44n 0 44.01n {i_charge} 49.5n {i_charge} 49.51n 0)
+Icharge8 0 FEED8 PWL(0 0 50n 0 50.01n {i_charge} 55.5n {i_charge} 55.51n 0)
 
 Vcharge0 FEED0 ML0 0
 Vcharge1 FEED1 ML1 0

@@ -245,9 +245,9 @@ test mlcap-1.3 {a dummy word lighter than the words reads a negative extra load}
         [format %.3f [dict get $want c_dummy_extra_ff]]
 } -result {ok -17.000}
 
-test mlcap-1.4 {a line of 200 fF, the largest a slot can charge with margin, reads its value} -body {
+test mlcap-1.4 {a line of 100 fF, the largest a slot can charge with margin, reads its value} -body {
     set parts [meter::defaults]
-    dict set parts loads {40e-15 41e-15 42e-15 43e-15 44e-15 45e-15 46e-15 47e-15 200e-15}
+    dict set parts loads {40e-15 41e-15 42e-15 43e-15 44e-15 45e-15 46e-15 47e-15 100e-15}
     meter::check [meter::measure heavy_dummy $parts] [meter::hand_values $parts]
 } -result ok
 
@@ -302,7 +302,7 @@ test mlcap-2.6 {a control block with the window from 0.2 V misses the leaky line
     set moved [meter::line_reading 30e-15 100e3 {0.2 0.5}]
     list [meter::check $got [dict filter [meter::hand_values $parts] key c_ml4_ff]] \
         [meter::check $got [dict create c_ml4_ff $moved]]
-} -result {{c_ml4_ff 46.99, want 44.08} ok}
+} -result {{c_ml4_ff 46.98, want 44.08} ok}
 
 # Limits
 
@@ -326,14 +326,17 @@ test mlcap-3.3 {a held line at -10.5 mV withholds the other lines' figures} -bod
 } -result {1 1 c_ml3_ff}
 
 # Leak word 2 so that it settles at 0.51 V, just above the window's top
+# Lighten it to 20 fF, so that it gets there 4 ns into its 5.5 ns slot.
 test mlcap-3.4 {a line that settles just above 0.5 V reads its window} -body {
     set parts [meter::defaults]
+    dict set parts loads {40e-15 41e-15 20e-15 43e-15 44e-15 45e-15 46e-15 47e-15 90e-15}
     dict set parts leaks {2 51e3}
     meter::check [meter::measure settles_above $parts] [meter::hand_values $parts]
 } -result ok
 
 test mlcap-3.5 {a line that settles just below 0.5 V fails with no figure of its own} -body {
     set parts [meter::defaults]
+    dict set parts loads {40e-15 41e-15 20e-15 43e-15 44e-15 45e-15 46e-15 47e-15 90e-15}
     dict set parts leaks {2 49e3}
     meter::failure settles_below $parts {c_ml2_ff c_word_max_ff c_cell_ff c_dummy_extra_ff}
 } -result {1 1 {}}
@@ -366,7 +369,7 @@ test mlcap-4.4 {a dummy line that is never charged fails with no dummy figure} -
 
 test mlcap-4.5 {control block with a garbled transient fails with no figure} -body {
     set parts [meter::defaults]
-    dict set parts include [meter::changed_control garbled_tran "tran 100p 113n 0 200p" "tran 100p"]
+    dict set parts include [meter::changed_control garbled_tran "tran 100p 56n 0 200p" "tran 100p"]
     meter::failure garbled_tran $parts $meter::figures
 } -result {1 1 {}}
 
