@@ -31,13 +31,18 @@ Sbl DRIVE_BL BL CONNECT 0 bitline_switch
 Sblb DRIVE_BLB BLB CONNECT 0 bitline_switch
 
 * Force the storage nodes for the N-curves
-* The control block sets one resistor at a time to 2 mOhm for its sweep. At 1e15 Ohm they leave
-* the other analyses alone.
+* The control block sets the resistors of d0 and d1, then those of d0b and d1b, to 2 mOhm for a
+* sweep, and reads each node's current in its sense source. At 1e15 Ohm they leave the other
+* analyses alone.
 Vforce FORCE 0 dc 0
-Rforce_d0 FORCE xdut.d0 1e15
-Rforce_d0b FORCE xdut.d0b 1e15
-Rforce_d1 FORCE xdut.d1 1e15
-Rforce_d1b FORCE xdut.d1b 1e15
+Vsense_d0 FORCE_D0 FORCE 0
+Vsense_d0b FORCE_D0B FORCE 0
+Vsense_d1 FORCE_D1 FORCE 0
+Vsense_d1b FORCE_D1B FORCE 0
+Rforce_d0 FORCE_D0 xdut.d0 1e15
+Rforce_d0b FORCE_D0B xdut.d0b 1e15
+Rforce_d1 FORCE_D1 xdut.d1 1e15
+Rforce_d1b FORCE_D1B xdut.d1b 1e15
 
 * Hold a stored 1 at the start of each write sweep
 * A write sweep starts with its bit-line drive 50 mV above VDD, where these ideal switches tie

@@ -19,10 +19,10 @@ namespace eval meter {
     variable figures {write_failures read_flips read_margin_mv write_margin_mv}
     variable nodes   {d0 d0b d1 d1b}
 
-    # Allow for the interpolation of the N-curve over 2 mV steps, and for the 1 mV steps of
+    # Allow for the interpolation of the N-curve over 4 mV steps, and for the 2 mV steps of
     # the write sweep, which reads the first point past the trip
     variable read_tol  0.05
-    variable write_tol 1.05
+    variable write_tol 2.05
 }
 
 # Start a fresh run folder
@@ -215,10 +215,11 @@ proc meter::storage_deck {name parts} {
     }
     lappend lines "Xdut BL BLB WL0 WL1 VDD TRAN TD0 TD1 storage_latch" {*}$parameters
 
-    # Force the nodes as the bench does
+    # Force the nodes as the bench does, each through its own sense source
     lappend lines "Vforce FORCE 0 dc 0"
     foreach node $nodes {
-        lappend lines "Rforce_$node FORCE xdut.$node 1e15"
+        set tap FORCE_[string toupper $node]
+        lappend lines "Vsense_$node $tap FORCE 0" "Rforce_$node $tap xdut.$node 1e15"
     }
     lappend lines {*}[dict get $parts extra]
 
@@ -385,6 +386,22 @@ test meter-0.4 {default known deck runs clean and prints every figure} -body {
 test meter-0.5 {the default hand values are 400 mV and 717.8 mV} -body {
     lmap value [dict values [meter::margins [meter::defaults]]] {format %.1f $value}
 } -result {400.0 717.8}
+
+# Keep the known deck's force wiring on the bench's own
+test meter-0.6 {the bench forces each node through a sense source of its own} -body {
+    set problems {}
+    set text [meter::slurp $meter::bench]
+    foreach node $meter::nodes {
+        set tap FORCE_[string toupper $node]
+        if {![regexp -nocase -line "^Vsense_$node\\s+$tap\\s+FORCE\\s+0\\s*\$" $text]} {
+            lappend problems "no sense source of $node"
+        }
+        if {![regexp -nocase -line "^Rforce_$node\\s+$tap\\s+xdut\\.$node\\s+1e15\\s*\$" $text]} {
+            lappend problems "no force resistor of $node"
+        }
+    }
+    expr {[llength $problems] ? $problems : "ok"}
+} -result ok
 
 # Write failures
 
@@ -639,7 +656,7 @@ test meter-5.6 {a missing storage node fails with no figure} -body {
         "Cnode_d1b d1b" "Cnode_d1b d1x" "VDD d1b BLB" "VDD d1x BLB"
     }
     meter::failure missing_node $parts $meter::figures
-} -result {1 {} {Error: the N-curve of node d1b has 0 zero crossings, not three}}
+} -result {1 {} {Error: the N-curve of node d1b carries no current}}
 
 test meter-5.7 {a missing storage_values vector fails with no figure} -body {
     set parts [meter::defaults]
