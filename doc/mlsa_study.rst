@@ -171,7 +171,7 @@ Load of the drawn array
 
 The first sizing used a lumped match line of 4.83 fF per cell. The drawn array's ``mlcap`` bench measures 2.45 to 2.49 fF per cell over 0.1 to 0.5 V, about half, so every size was set again on the drawn array. The array benches place the drawn ``tcam_array`` at the top level of the testbench, beside the schematic MLSAs, bank and latch, and ``signoff sim`` without ``--schematic`` then takes the array's extracted netlist (the configuration names only the array's layout). The match line therefore carries the extracted wire and device capacitance at every level it passes through, including 0 to 0.2 V, where a matching line of ``mlsa_af`` moves before it separates from SP. No lumped line stands in for it.
 
-``tools/array_block.tcl`` writes the instance lines of the two blocks (``benches/block_af.inc``, ``block_cr.inc`` and ``block_cr_ref.inc``), and ``tools/pattern_stimulus.tcl`` stores the pattern in the flat storage nodes of the extracted array when an instance is written as ``xa/array``. The search benches ``search_af_array`` and ``search_cr_array`` and the energy bench ``energy_af_array`` use them with the same control files as the lumped benches.
+``tools/array_block.tcl`` writes the instance lines of the two blocks (``benches/block_af.inc``, ``block_cr.inc`` and ``block_cr_ref.inc``), and ``tools/pattern_stimulus.tcl`` stores the pattern in the array's storage nodes when an instance is written as ``xa/array``. It spells them as in the schematic (``xa.xw0c0.d0``), and signoff renames them to the extracted array's flat names (``xa.xw0c0_d0``). The search benches ``search_af_array`` and ``search_cr_array`` and the energy bench ``energy_af_array`` use them with the same control files as the lumped benches.
 
 Hand budget
 -----------

@@ -79,6 +79,15 @@ proc study::compare {fresh committed} {
     return "the files differ in their line endings"
 }
 
+# Take a leading -fixed-key off a list of instances
+# pattern_stimulus takes its option before the pattern, and the helpers after it.
+proc study::split_options {arguments} {
+    if {[lindex $arguments 0] eq "-fixed-key"} {
+        return [list -fixed-key [lrange $arguments 1 end]]
+    }
+    return [list {} $arguments]
+}
+
 # Regenerate a committed include in the run folder
 proc study::fresh_include {pattern include args} {
     variable cases
@@ -87,7 +96,8 @@ proc study::fresh_include {pattern include args} {
     set output [file join $rundir fresh [file tail $include]]
     file mkdir [file dirname $output]
     file delete $output
-    lassign [run_tool $stimulus [file join $cases $pattern] $output {*}$args] status out message
+    lassign [split_options $args] options instances
+    lassign [run_tool $stimulus {*}$options [file join $cases $pattern] $output {*}$instances] status out message
     if {$status != 0 || ![file isfile $output]} {
         error "pattern_stimulus failed on $pattern: $message"
     }
@@ -121,7 +131,8 @@ proc study::generate {pattern args} {
     variable stimulus
     set output [file join $rundir [file rootname $pattern].inc]
     file delete $output
-    lassign [run_tool $stimulus [file join $cases $pattern] $output {*}$args] status out message
+    lassign [split_options $args] options instances
+    lassign [run_tool $stimulus {*}$options [file join $cases $pattern] $output {*}$instances] status out message
     if {$status != 0} {
         error "pattern_stimulus refused $pattern: $message"
     }
@@ -449,6 +460,26 @@ test study-1.11 {committed benches/energy_pattern_array.inc equals pattern_stimu
     study::compare $fresh [file join $study::root benches energy_pattern_array.inc]
 } -result same
 
+test study-1.11a {committed benches/search_pattern_block.inc equals pattern_stimulus on search_short.pattern for xdut.xa/array} -body {
+    set fresh [study::fresh_include search_short.pattern search_pattern_block.inc xdut.xa/array]
+    study::compare $fresh [file join $study::root benches search_pattern_block.inc]
+} -result same
+
+test study-1.11b {committed benches/energy_pattern_block.inc equals pattern_stimulus on energy_k1.pattern for xdut.xa/array and xref.xa/array} -body {
+    set fresh [study::fresh_include energy_k1.pattern energy_pattern_block.inc xdut.xa/array xref.xa/array]
+    study::compare $fresh [file join $study::root benches energy_pattern_block.inc]
+} -result same
+
+test study-1.11c {committed benches/wake_pattern_block.inc equals pattern_stimulus on wake_k1.pattern for xdut.xa/array} -body {
+    set fresh [study::fresh_include wake_k1.pattern wake_pattern_block.inc xdut.xa/array]
+    study::compare $fresh [file join $study::root benches wake_pattern_block.inc]
+} -result same
+
+test study-1.11d {committed benches/store_pattern_block.inc equals pattern_stimulus -fixed-key on search_short.pattern for xdut.xa/array} -body {
+    set fresh [study::fresh_include search_short.pattern store_pattern_block.inc -fixed-key xdut.xa/array]
+    study::compare $fresh [file join $study::root benches store_pattern_block.inc]
+} -result same
+
 # Run the block writer into a folder once
 proc study::fresh_blocks {} {
     variable rundir
@@ -481,20 +512,27 @@ foreach {number name} {13 block_af.inc 14 block_cr.inc 15 block_cr_ref.inc} {
 
 # Array form of the stimulus and the block includes
 
-test study-1.16 {the array form names the extracted array's flat storage nodes of word 3, column 3} -body {
+test study-1.16 {the array form names the array's storage nodes of word 3, column 3 as in the schematic} -body {
     set text [study::generate stimulus_columns.pattern xa/array]
-    list [regexp -line {^\.ic v\(xa\.xw3c3_d0\)=\S+ v\(xa\.xw3c3_d0b\)=\S+ v\(xa\.xw3c3_d1\)=\S+ v\(xa\.xw3c3_d1b\)=\S+$} $text] \
-        [regexp {xa\.xw3\.x3|xa/array} $text]
+    list [regexp -line {^\.ic v\(xa\.xw3c3\.d0\)=\S+ v\(xa\.xw3c3\.d0b\)=\S+ v\(xa\.xw3c3\.d1\)=\S+ v\(xa\.xw3c3\.d1b\)=\S+$} $text] \
+        [regexp {xa\.xw3\.x3|xa/array|xw3c3_} $text]
 } -result {1 0}
+
+test study-1.16a {the array form takes a path into a block: the array xa of xdut} -body {
+    set text [study::generate stimulus_columns.pattern xdut.xa/array]
+    list [regexp -line {^\.ic v\(xdut\.xa\.xw3c3\.d0\)=\S+ v\(xdut\.xa\.xw3c3\.d0b\)=\S+ v\(xdut\.xa\.xw3c3\.d1\)=\S+ v\(xdut\.xa\.xw3c3\.d1b\)=\S+$} $text] \
+        [llength [regexp -all -inline -line {^\.ic v\(xdut\.xa\.xw\d+c\d+\.d0\).*$} $text]] \
+        [regexp -line {^\* Store the words of xdut\.xa$} $text]
+} -result {1 32 1}
 
 test study-1.17 {the array form keeps each bit's levels: a stored 1 in word 0, column 0 and a stored 0 in column 2} -body {
     set text [study::generate stimulus_columns.pattern xa/array]
     set found {}
     foreach cell {xw0c0 xw0c2} {
-        set line [lsearch -inline [split $text \n] ".ic v(xa.${cell}_d0)=*"]
+        set line [lsearch -inline [split $text \n] ".ic v(xa.${cell}.d0)=*"]
         set levels {}
         foreach node {d0 d0b d1 d1b} {
-            regexp [format {v\(xa\.%s_%s\)=(\S+)} $cell $node] $line -> level
+            regexp [format {v\(xa\.%s\.%s\)=(\S+)} $cell $node] $line -> level
             lappend levels $level
         }
         lappend found [join $levels]
@@ -609,6 +647,13 @@ test study-2.13 {key bits 1 give a rising PWL source and 0 a constant 0, one sou
     regexp -all -inline -line {^VKEY.*$} $text
 } -result {{VKEY0 KEY0 0 PWL(0 0 50p 0 100p {vdd})} {VKEY1 KEY1 0 PWL(0 0 50p 0 100p {vdd})} {VKEY2 KEY2 0 0} {VKEY3 KEY3 0 0}}
 
+test study-2.14 {with -fixed-key the key bits 1 stand at vdd from the start, and the rest is the same} -body {
+    set moving [study::generate stimulus_columns.pattern xdut]
+    set fixed [study::generate stimulus_columns.pattern -fixed-key xdut]
+    list [regexp -all -inline -line {^VKEY.*$} $fixed] \
+        [expr {[regsub -all -line {^VKEY.*$} $moving {}] eq [regsub -all -line {^VKEY.*$} $fixed {}]}]
+} -result {{{VKEY0 KEY0 0 {vdd}} {VKEY1 KEY1 0 {vdd}} {VKEY2 KEY2 0 0} {VKEY3 KEY3 0 0}} 1}
+
 # Refusals
 
 test study-3.1 {a missing pattern file exits 1, names the file, and writes no output} -body {
@@ -656,7 +701,18 @@ test study-3.10 {a pattern with no key exits 1, names the missing key, and write
 
 test study-3.11 {no instance exits 1 with the usage and writes no output} -body {
     study::refusal [study::case stimulus_columns.pattern]
-} -result {1 {pattern_stimulus: usage: pattern_stimulus.tcl PATTERN OUTPUT INSTANCE...} 0}
+} -result {1 {pattern_stimulus: usage: pattern_stimulus.tcl ?-fixed-key? PATTERN OUTPUT INSTANCE...} 0}
+
+test study-3.11a {-fixed-key after the pattern exits 1, names the option, and writes no output} -body {
+    study::refusal [study::case stimulus_columns.pattern] xdut -fixed-key
+} -result {1 {pattern_stimulus: unknown or misplaced option -fixed-key; usage: pattern_stimulus.tcl ?-fixed-key? PATTERN OUTPUT INSTANCE...} 0}
+
+test study-3.11b {an unknown option exits 1, names the option, and writes no output} -body {
+    set output [file join $study::rundir refused_option.inc]
+    file delete $output
+    lassign [study::run_tool $study::stimulus -moving-key [study::case stimulus_columns.pattern] $output xdut] status out message
+    list $status $message [file exists $output]
+} -result {1 {pattern_stimulus: unknown or misplaced option -moving-key; usage: pattern_stimulus.tcl ?-fixed-key? PATTERN OUTPUT INSTANCE...} 0}
 
 # Plant an old include where the refused run would write
 test study-3.12 {a refused pattern leaves an existing include byte for byte as it was} -body {
