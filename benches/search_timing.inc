@@ -1,9 +1,10 @@
 * Search timing
 
-* Raise SLEN at 100 ps and EN at 300 ps, and hold EN for 22.5 ns.
+* Raise SLEN at 100 ps and EN at 300 ps, hold EN for 22.5 ns, and end the run at 22.9 ns.
 * EN stays high about 20 ns after MLOFF, so a result that is not held shows in the second sample.
 Vslen SLEN 0 PWL(0 0 100p 0 150p {vdd})
 Ven EN 0 PWL(0 0 300p 0 350p {vdd} 22.8n {vdd} 22.85n 0)
+.csparam search_stop=22.9n search_max_step=100p
 
 * Force 20 ps steps through the first 2.8 ns
 * The breakpoints of this source cap the step, and the 100 ps limit of the run holds after them.

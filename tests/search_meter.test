@@ -145,6 +145,8 @@ proc meter::defaults {} {
             2500 0.5 2550 0.7 2600 0.5} \
         rename {} \
         extra {} \
+        timing {22.9n 100p} \
+        settings {} \
         after {} \
         include {}
 }
@@ -210,6 +212,13 @@ proc meter::search_deck {name parts} {
     lappend lines {*}[pwl_source Vvbias VBIAS [dict get $parts vbias]]
     lappend lines {*}[dict get $parts extra]
 
+    # Set the transient as the timing does
+    set timing [dict get $parts timing]
+    if {[llength $timing]} {
+        lassign $timing stop step
+        lappend lines ".csparam search_stop=$stop search_max_step=$step"
+    }
+
     # Rename nodes that a case leaves out
     set netlist {}
     foreach line $lines {
@@ -227,6 +236,7 @@ proc meter::search_deck {name parts} {
             lappend netlist "compose $vector values $values"
         }
     }
+    lappend netlist {*}[dict get $parts settings]
     lappend netlist ".endc"
     set include [dict get $parts include]
     if {$include eq ""} {set include $control}
@@ -367,9 +377,14 @@ test meter-0.2 {bench includes the pattern, the timing and this control block} -
     set found
 } -result {search_pattern.inc search_timing.inc search.control}
 
-test meter-0.3 {control block runs its own 22.9 ns transient} -body {
+test meter-0.3 {control block runs the transient that the timing sets} -body {
     regexp -all -inline -nocase -line {^\s*tran\s+.*$} [meter::extract_control $meter::control]
-} -result {{tran 20p 22.9n 0 100p}}
+} -result {{tran 20p $&stop_time 0 $&max_step}}
+
+test meter-0.3a {the study's timing runs 22.9 ns at a 100 ps cap} -body {
+    regexp -all -inline -nocase -line {^\.csparam\s+.*$} \
+        [meter::slurp [file join $meter::root benches search_timing.inc]]
+} -result {{.csparam search_stop=22.9n search_max_step=100p}}
 
 test meter-0.4 {default known deck runs clean and prints every figure} -body {
     expr {[dict keys [meter::measure default [meter::defaults]]] eq [join $meter::figures { }]}
@@ -813,7 +828,7 @@ test meter-5.13 {a netlist error fails with no figure} -body {
 # Misspell the transient, so no simulation runs
 test meter-5.14 {control block with a garbled transient fails with no figure} -body {
     set parts [meter::defaults]
-    dict set parts include [meter::changed_control garbled_tran "tran 20p 22.9n 0 100p" "tran 20p"]
+    dict set parts include [meter::changed_control garbled_tran "tran 20p \$&stop_time 0 \$&max_step" "tran 20p"]
     meter::failure garbled_tran $parts $meter::figures
 } -result {1 1 {}}
 
@@ -835,6 +850,152 @@ test meter-5.17 {a hex figure raises an error} -body {
 test meter-5.18 {a missing simulator raises an error} -body {
     meter::run_ngspice [file join $meter::rundir no_such_deck.sp] ngspice_not_installed_x
 } -returnCodes error -result {ngspice_not_installed_x not found on PATH}
+
+# Block bench
+
+# Name every inner net as a net of the block's instance xblk, as signoff's flat netlist of a
+# block labels them, so that only the probe path finds them
+proc meter::block_parts {} {
+    set parts [defaults]
+    set rename {}
+    for {set word 0} {$word <= 8} {incr word} {
+        foreach net [list ML$word MLS$word SP$word FB$word] {
+            lappend rename $net xblk.$net
+        }
+    }
+    lappend rename VBIAS xblk.VBIAS
+    dict set parts rename $rename
+    dict set parts settings {{set probe_path = "xblk."}}
+    return $parts
+}
+
+# Move EN's fall to a given time after MLOFF's crossing at 2005 ps, with the matching words' drive
+proc meter::hold_parts {hold} {
+    set v $meter::supply
+    set parts [defaults]
+    set fall [expr {2005 + $hold - 5}]
+    set drive [list 0 0 300 0 310 $v $fall $v [expr {$fall + 10}] 0]
+    dict set parts en $drive
+    dict set parts mlso0 [list rc 1000 400e-15 $drive]
+    dict set parts mlso1 [list rc 1000 600e-15 $drive]
+    return $parts
+}
+
+test meter-6.1 {a probe path reads the block's inner nets as the top level's} -body {
+    set top [meter::measure top_level [meter::defaults]]
+    set block [meter::measure probe_path [meter::block_parts]]
+    set bad {}
+    foreach figure $meter::figures {
+        if {![meter::near [dict get $block $figure] [dict get $top $figure] 1e-9]} {
+            lappend bad "$figure [dict get $block $figure], top level [dict get $top $figure]"
+        }
+    }
+    expr {[llength $bad] ? [join $bad {; }] : "ok"}
+} -result ok
+
+test meter-6.2 {inner nets of the block without the probe path fail with no figure} -body {
+    set parts [meter::block_parts]
+    dict set parts settings {}
+    meter::failure no_probe_path $parts $meter::figures
+} -result {1 1 {}}
+
+test meter-6.3 {a deck without .csparam search_stop and search_max_step fails with no figure} -body {
+    set parts [meter::defaults]
+    dict set parts timing {}
+    meter::failure no_timing $parts $meter::figures
+} -result {1 1 {}}
+
+test meter-6.4 {a zero step cap fails with no figure} -body {
+    set parts [meter::defaults]
+    dict set parts timing {22.9n 0}
+    meter::failure zero_step $parts $meter::figures
+} -result {1 1 {}}
+
+# Expect the run to go through 8.2 ns, as the block's timing sets, and EN to fall at 7.3 ns
+test meter-6.5 {EN falling 5.05 ns after MLOFF holds long enough} -body {
+    set parts [meter::hold_parts 5050]
+    dict set parts timing {8.2n 40p}
+    meter::check [meter::measure hold_above $parts] {wrong_matches 0}
+} -result ok
+
+test meter-6.6 {EN falling 4.95 ns after MLOFF fails after printing the figures} -body {
+    set parts [meter::hold_parts 4950]
+    dict set parts timing {8.2n 40p}
+    meter::failure hold_below $parts {wrong_matches t_ml0_ns}
+} -result {1 1 {wrong_matches t_ml0_ns}}
+
+# The default SP peak is 450 mV in word 7 and the VBIAS kick 30 mV
+test meter-6.7 {an SP peak 1 mV under the bench's limit passes} -body {
+    set parts [meter::defaults]
+    dict set parts settings {{set sp_peak_limit_mv = 451}}
+    meter::check [meter::measure peak_under $parts] {sp_peak_mv 450}
+} -result ok
+
+test meter-6.8 {an SP peak 1 mV over the bench's limit fails after printing the figures} -body {
+    set parts [meter::defaults]
+    dict set parts settings {{set sp_peak_limit_mv = 449}}
+    meter::failure peak_over $parts {sp_peak_mv vbias_kick_mv}
+} -result {1 1 {sp_peak_mv vbias_kick_mv}}
+
+test meter-6.9 {a VBIAS kick 0.1 mV under the bench's limit passes} -body {
+    set parts [meter::defaults]
+    dict set parts settings {{set vbias_kick_limit_mv = 30.1}}
+    meter::check [meter::measure kick_under $parts] {vbias_kick_mv 30}
+} -result ok
+
+test meter-6.10 {a VBIAS kick 0.1 mV over the bench's limit fails after printing the figures} -body {
+    set parts [meter::defaults]
+    dict set parts settings {{set vbias_kick_limit_mv = 29.9}}
+    meter::failure kick_over $parts {sp_peak_mv vbias_kick_mv}
+} -result {1 1 {sp_peak_mv vbias_kick_mv}}
+
+# Put the larger peak in word 6 and then in the dummy, with the limit between the two peaks
+test meter-6.11 {the SP limit judges the larger peak, in word 6 or in the dummy} -body {
+    set results {}
+    foreach {name six eight} {larger_six 0.47 0.38 larger_dummy 0.3 0.47} {
+        set parts [meter::defaults]
+        dict set parts sp6 [list 0 0 355 0 405 $six 455 0]
+        dict set parts sp7 {0 0}
+        dict set parts sp8 [list 0 0 320 0 355 $eight 390 0]
+        dict set parts settings {{set sp_peak_limit_mv = 460}}
+        lappend results [meter::failure $name $parts {sp_peak_mv}]
+    }
+    set results
+} -result {{1 1 sp_peak_mv} {1 1 sp_peak_mv}}
+
+test meter-6.12 {an SP limit that is not a number fails} -body {
+    set parts [meter::defaults]
+    dict set parts settings {{set sp_peak_limit_mv = none}}
+    lrange [meter::failure garbled_peak_limit $parts {sp_peak_mv}] 0 1
+} -result {1 1}
+
+test meter-6.13 {a negative VBIAS limit fails after the kick is printed} -body {
+    set parts [meter::defaults]
+    dict set parts settings {{set vbias_kick_limit_mv = -5}}
+    meter::failure negative_kick_limit $parts {vbias_kick_mv}
+} -result {1 1 vbias_kick_mv}
+
+# Block bench wiring
+
+test meter-7.1 {the block bench includes the block, its pattern, its timing and this control block} -body {
+    set found {}
+    foreach line [split [meter::slurp [file join $meter::root benches search.sp]] \n] {
+        if {[regexp -nocase {^\.include\s+\$ROOT/benches/(\S+)$} [string trim $line] -> file]} {
+            lappend found $file
+        }
+    }
+    set found
+} -result {tcam8x16_dut.inc search_pattern_block.inc search_block_timing.inc search.control}
+
+test meter-7.2 {the block bench probes xdut and holds SP to 300 mV and VBIAS to 5 mV} -body {
+    set text [meter::slurp [file join $meter::root benches search.sp]]
+    regexp -all -inline -line {^set\s+\S+\s*=.*$} $text
+} -result {{set probe_path = "xdut."} {set sp_peak_limit_mv = 300} {set vbias_kick_limit_mv = 5}}
+
+test meter-7.3 {the block's timing holds EN to 8 ns and runs 8.2 ns at a 40 ps cap} -body {
+    set text [meter::slurp [file join $meter::root benches search_block_timing.inc]]
+    list [regexp -all -inline -line {^Ven .*$} $text] [regexp -all -inline -line {^\.csparam .*$} $text]
+} -result {{{Ven EN 0 PWL(0 0 300p 0 350p {vdd} 8n {vdd} 8.05n 0)}} {{.csparam search_stop=8.2n search_max_step=40p}}}
 
 # Report and exit
 set failed $::tcltest::numTests(Failed)
