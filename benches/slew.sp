@@ -17,8 +17,8 @@ Vblb BLB 0 {vdd}
 * Step the two keys
 * The testbench drives KEY0 and KEY15 from one ideal source with edges of 20 ps, 0 to 100 %.
 * The other keys stay low, and the match lines are held at 0 V, where a conducting compare
-* device puts its whole channel on the search line. Each step comes 1 ns after the last event,
-* where the lines have settled within 0.1 mV at ss.
+* device puts its whole channel on the search line. The keys rise 450 ps after BL returns and
+* fall 1 ns later, when the lines have settled within 0.1 mV at ss.
 Vstep STEP 0 PWL(0 0 1.4n 0 1.42n {vdd} 2.4n {vdd} 2.42n 0)
 
 * Place the array
