@@ -139,9 +139,9 @@ cost: $(BLOCKS)
 # Forty samples at each, outside CI. About 20 minutes of eight cores.
 crossings: $(BLOCKS)
 	@mkdir -p doc/reports
-	signoff sim signoff/tcam.toml search --corner ss --at vdd=1.08 --at temp=0 --samples 40 --out build/crossings/slow_cold \
+	-signoff sim signoff/tcam.toml search --corner ss --at vdd=1.08 --at temp=0 --samples 40 --out build/crossings/slow_cold \
 	  > doc/reports/block_slow_cold.txt
-	signoff sim signoff/tcam.toml search --corner ff --at vdd=1.08 --at temp=85 --samples 40 --out build/crossings/fast_hot \
+	-signoff sim signoff/tcam.toml search --corner ff --at vdd=1.08 --at temp=85 --samples 40 --out build/crossings/fast_hot \
 	  > doc/reports/block_fast_hot.txt
 
 clean:

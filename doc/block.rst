@@ -56,7 +56,8 @@ The tiling abuts the parts and draws only the wires between them.
 
 - Each word's MB drain and source meet the MLSA's SP (MLS in the reference) and XB stubs on Metal3 at the bank's right edge, by abutment.
 - Each match line is bridged in Metal1 from the MLSA's right edge to the first TCAM cell.
-- Each word's MLSO and VDDML run on Metal3 across the bank to the block's left edge, in lanes that the bank keeps free. The dummy word's MLSO is MLOFF. It also drops onto the MLSA column's empty MLOFF track, which runs it down to the latch.
+- Each word's VDDML runs on Metal3 across the bank to the block's left edge, in a lane that the bank keeps free. Each word's MLSO rises to Metal5 1 um inside the MLSA column and runs across the bank to the left edge above its Metal3 lane.
+- The dummy word's MLSO is MLOFF. It rises to Metal5 at the MLSA column's empty MLOFF track and runs down the column to the foot, where a Metal4 jog takes it to the latch, whose MLOFF stub is the pin.
 - In the foot, the bank's VBIAS, VFB and VRES and the latch's MLOFF, VDDSA, RST, SWOFF and EN stubs reach the column's Metal2 tracks through Metal3 risers and Metal4 jogs over the latch. The latch is flipped so that its VSS rail and tap meet those of word 0's MLSA.
 - Metal4 straps join the bank's VDDSA straps to the column's VDDSA track in every word row above the bank's foot.
 - Metal1 jumpers join the column's VSS rails to the bank's guard ring at every row boundary. A Metal3 bus in the top band joins the column's VSS track and every array column's VSS track.
@@ -68,6 +69,8 @@ Fill
 The block is a finished tile. ``glomatch::block::fill`` flattens a copy of the block, runs Magic's ``patternfill`` output style of the kit over it and writes the fill as its own GDS file, which the cell ``tcam8x16_fill`` stands for in the block. The block's GDS therefore carries the fill unchanged, while extraction sees none of it. The widened Metal1 strips of the bank's decoupling rows and the VSS plates bring Metal1 and Metal3 to the kit's global density of 35 %, and the reference bank carries the active bank's whole decoupling area on VBIAS, which brings its diffusion to 35 %.
 
 Extraction leaves the fill out, so the extracted netlists carry no capacitance to it.
+
+The MLSA's output inverter is small, with a PMOS of 0.3 um, so the block keeps its outputs' wires light. MLSO and MLOFF run on Metal5, which holds nothing else over the bank and the column. On Metal3 across the bank and on a Metal2 track down the column, MLOFF rose in 1.07 ns (10 to 90 %) at ss, 1.08 V, 0 C, and the dummy word trailed the slowest matching word by 570 ps, which took the current ratio to 0.92. On Metal5 the dummy trails by 247 ps and the ratio reads 0.737 at that point, and MLSO's wiring falls from 7.9 fF to 5.5 fF, which takes 46 ps off t_ml0 there. These figures come from single runs of the search bench at that point during the layout work.
 
 Pins
 ----
@@ -127,11 +130,11 @@ The ports follow the order of the schematic. Positions are in um from the block'
      - bit lines
    * - MLSO0 to MLSO7
      - out
-     - Metal3, left edge, y 12.89 + 7.77 w
+     - Metal5, left edge, y 12.89 + 7.77 w
      - match outputs, high on match
    * - MLOFF
      - out
-     - Metal3, left edge, y 75.05
+     - Metal2, bottom edge, x 46.86 to 47.06
      - dummy word's output, marks the end of sensing
 
 Each pin is as wide as its wire and reaches 0.5 um in from its edge, 0.3 um for IBIAS, IFB and PD. ``tcam8x16_cr`` has the same pins without IFB and with PD at y 6.40. Its bank is 1.2 um narrower, so every pin right of the bank lies 1.2 um further left, and its pins of the top edge lie 1.1 um lower. The separate VDDML pins let a testbench measure each word's source current. In a chip you join them at the level above.

@@ -27,6 +27,9 @@ namespace eval glomatch::block {
     variable ring_margin 0.05
     variable ring_width 0.50
 
+    # Place of each MLSO's rise to Metal5 from the MLSA column's left edge in um
+    variable mlso_rise 1.00
+
     # Top band in um above the rows
     # The VSS bus runs over the MLSA column and the array, and the pins leave at the top edge.
     variable vss_bus {0.78 1.38}
@@ -182,6 +185,7 @@ proc glomatch::block::draw {name kind dir} {
     variable latch_nets
     variable vss_bus
     variable plate_gap
+    variable mlso_rise
     variable ring_margin
     variable ring_width
     variable kinds
@@ -302,11 +306,28 @@ proc glomatch::block::draw {name kind dir} {
         }
     }
 
-    # Run MLOFF from the dummy word's output down its track to the foot
+    # Run each word's MLSO across the bank on Metal5
+    # The output inverter is weak, and Metal5 puts about half the capacitance of Metal3 on the lane.
+    set mlso_x [expr {$column_x + $mlso_rise}]
+    for {set word 0} {$word < $words - 1} {incr word} {
+        set y [expr {[lindex $rows $word] + [glomatch::mlsa::level MLSO]}]
+        cut via3 $mlso_x $y
+        cut via4 $mlso_x $y
+        paint metal4 [expr {$mlso_x - 0.15}] [expr {$y - 0.25}] [expr {$mlso_x + 0.15}] [expr {$y + 0.25}]
+        paint metal5 0 [expr {$y - 0.10}] [expr {$mlso_x + 0.15}] [expr {$y + 0.10}]
+    }
+
+    # Run MLOFF from the dummy word's output down to the foot on Metal5
+    # The dummy's output inverter is weak, and the Metal2 track between VRES and EN would load it with
+    # twice the capacitance of a Metal5 line over the column, which holds nothing else.
     set mloff_x [expr {$column_x + [glomatch::mlsa::track MLOFF]}]
     set mloff_y [expr {[lindex $rows end] + [glomatch::mlsa::level MLSO]}]
-    cut via2 $mloff_x $mloff_y
-    paint metal2 [expr {$mloff_x - 0.10}] [expr {$foot - 0.20}] [expr {$mloff_x + 0.10}] [expr {$mloff_y + 0.15}]
+    set mloff_foot [expr {[dict get $jogs MLOFF] + 0.10}]
+    cut via3 $mloff_x $mloff_y
+    cut via4 $mloff_x $mloff_y
+    paint metal4 [expr {$mloff_x - 0.15}] [expr {$mloff_y - 0.25}] [expr {$mloff_x + 0.15}] [expr {$mloff_y + 0.25}]
+    cut via4 $mloff_x $mloff_foot
+    vertical metal5 $mloff_x [expr {$mloff_foot - 0.15}] [expr {$mloff_y + 0.15}]
 
     # Join the bias lines of the bank to their tracks
     foreach net $bias_nets {
@@ -324,6 +345,14 @@ proc glomatch::block::draw {name kind dir} {
     foreach net $latch_nets {
         set start_x [middle [dict get $placed_latch $net]]
         set track_x [expr {$column_x + [glomatch::mlsa::track $net]}]
+        if {$net eq "MLOFF"} {
+            set level [dict get $jogs MLOFF]
+            cut via2 $start_x 0.40
+            vertical metal3 $start_x 0.25 [expr {$level + 0.25}]
+            cut via3 $start_x [expr {$level + 0.10}]
+            paint metal4 [expr {$start_x - 0.15}] $level [expr {$track_x + 0.15}] [expr {$level + 0.20}]
+            continue
+        }
         foot_route $start_x 0.40 [dict get $jogs $net] $track_x $foot
     }
 
@@ -408,12 +437,12 @@ proc glomatch::block::draw {name kind dir} {
         }
     }
     lassign [dict get $::glomatch::mlsa::stubs MLSO] y0 y1
-    for {set word 0} {$word < $words} {incr word} {
+    for {set word 0} {$word < $words - 1} {incr word} {
         set row [lindex $rows $word]
-        paint metal3 0 [expr {$row + $y0}] [expr {$column_x + 0.30}] [expr {$row + $y1}]
-        set net [expr {$word < $words - 1 ? "MLSO$word" : "MLOFF"}]
-        name $net metal3 [list 0 [expr {$row + $y0}] 0.50 [expr {$row + $y1}]] [incr index]
+        name MLSO$word metal5 [list 0 [expr {$row + $y0}] 0.50 [expr {$row + $y1}]] [incr index]
     }
+    lassign [dict get $placed_latch MLOFF] x0 y0 x1 y1
+    name MLOFF metal2 [list $x0 0 $x1 0.50] [incr index]
 
     # Label the probes of each word and of the bank
     lassign [dict get $::glomatch::mlsa::stubs SP] y0 y1
