@@ -2,7 +2,7 @@
 
 glomatch is a Tcl library of Magic layout generators for matched analog structures on the IHP SG13G2 open PDK, and the ternary CAM blocks that are built from them. Every cell has a hand-written SPICE netlist in `cells/`, a layout script in `layout/` that calls the library, and ngspice testbenches in `benches/`.
 
-This release holds the four generators of release 1 (mirror, common-centroid pair, matched array and guard ring) and thirteen cells drawn with them, the design study of the match-line sense amplifier that the TCAM core block uses, the TCAM array of that block (the storage-and-compare cell, the dummy cell, the search-line driver and the tiled array of eight words and a dummy word), the cells of its MLSA column (the active-feedback and the conventional sense amplifier and the source shut-off latch), and the bias banks of both blocks. The block itself is not laid out yet. Everything that is not built or not met is listed in `signoff/pending`.
+This release holds the four generators of release 1 (mirror, common-centroid pair, matched array and guard ring) and thirteen cells drawn with them, the design study of the match-line sense amplifier that the TCAM core block uses, the TCAM array of that block (the storage-and-compare cell, the dummy cell, the search-line driver and the tiled array of eight words and a dummy word), the cells of its MLSA column (the active-feedback and the conventional sense amplifier and the source shut-off latch), the bias banks of both blocks, and the core block `tcam8x16` with its conventional reference `tcam8x16_cr`, each laid out whole. Everything that is not built or not met is listed in `signoff/pending`.
 
 ## Setting up
 
@@ -37,7 +37,7 @@ signoff run signoff/primitives.toml
 signoff run signoff/tcam.toml
 ```
 
-Each run also plants faults in a copy of the project, each a patch in `tests/faults/`. The primitives' run removes a mirror's guard ring and an end dummy, which `tools/structure` must catch. The core block's run cuts a match line, which LVS must catch, removes the bias bank's guard ring, which `tools/structure` must catch, and draws two devices of the bank's MB column too close, which DRC must catch. DRC reports that fault, but sign-off does not count the report as a catch while the DRC check also holds the blocks' missing layouts, so `signoff/pending` lists it and `tests/bank_rows.test` stands in.
+Each run also plants faults in a copy of the project, each a patch in `tests/faults/`. The primitives' run removes a mirror's guard ring and an end dummy, which `tools/structure` must catch. The core block's run cuts a match line, which LVS must catch, removes the bias bank's guard ring, which `tools/structure` must catch, draws two devices of the bank's MB column too close, which DRC must catch, and resizes M2 of every active MLSA. A wider M2 must fail the search time row, and a narrower and longer one the wrong-match row.
 
 ## Generators and cells
 
@@ -87,6 +87,15 @@ The hand estimate of the mirror's sigma over mean at tt, 0.008, taken from a 1:1
 ## Bias bank
 
 `glomatch::bias_bank::active` and `glomatch::bias_bank::conventional` draw `bias_bank` and `bias_bank_cr` from the matched-array and guard-ring generators. Each bank turns the reference currents at IBIAS and IFB into the bias lines of the MLSA column, holds every word's current source MB at the array's row pitch, and abuts the column's left edge. `doc/bias_bank.rst` is their guide, with the circuit, the ports, the floorplan, the operating rules and the figures of the bank's benches. `signoff/tcam.toml` checks both banks in DRC, LVS and extraction, and runs four benches on the extracted active bank: the spread of the words' currents, the kick when all nine source switches close, the wake-up time after PD falls and the supply current in power-down.
+
+## Core blocks
+
+`glomatch::block::active` and `glomatch::block::conventional` tile the bias bank, the MLSA column, the source shut-off latch and the array into `tcam8x16` and `tcam8x16_cr`, and `glomatch::block::fill` fills each to the kit's densities as a finished tile. `doc/block.rst` is their guide, with the floorplan, the pins, the probe labels, the operation and the figures of the sign-off run. `signoff/tcam.toml` checks both blocks in DRC with density, LVS and extraction, and runs the block's benches on the extracted netlists: the search with wrong matches, sense time and current ratio over the grid and 40 samples at each corner, the energy against the reference block, the standby current, the idle current and the search right after the wake-up hold-off.
+
+```
+make cost         # one search of the extracted block at tt on one core, written to doc/reports/block_cost.txt
+make crossings    # the block's search bench at slow-cold and fast-hot at 1.08 V, 40 samples each, outside CI
+```
 
 ## MLSA design study
 
