@@ -124,14 +124,13 @@ BLOCKS := build/mag/tcam8x16.mag build/mag/tcam8x16_cr.mag
 cost: $(BLOCKS)
 	@mkdir -p doc/reports
 	@/usr/bin/time -f "%U %S %e" -o build/cost.time \
-	  signoff sim signoff/tcam.toml search --corner tt -j 1 --out build/cost > build/cost.txt || { cat build/cost.txt; exit 1; }
+	  signoff sim signoff/tcam.toml search --corner tt --at vdd=1.2 --at temp=27 --samples 0 -j 1 --out build/cost > build/cost.txt || { cat build/cost.txt; exit 1; }
 	@{ echo "Cost of one search of the extracted core block"; echo; \
 	  echo "Written by make cost at commit $$(git rev-parse --short HEAD) from"; \
-	  echo "signoff sim signoff/tcam.toml search --corner tt -j 1 --out build/cost"; echo; \
+	  echo "signoff sim signoff/tcam.toml search --corner tt --at vdd=1.2 --at temp=27 --samples 0 -j 1 --out build/cost"; echo; \
 	  grep '^search' build/cost.txt; echo; \
 	  read user system wall < build/cost.time; \
 	  echo "cpu_seconds = $$user (user) + $$system (system), wall_seconds = $$wall, with the extraction of both blocks"; \
-	  echo "ngspice $$(grep -h -o 'Total analysis time (seconds) = [0-9.]*' build/cost/*/run.log | head -1)"; \
 	} > doc/reports/block_cost.txt
 	@cat doc/reports/block_cost.txt
 

@@ -29,7 +29,7 @@ The banks are built from the release 1 generators. Every group of equal devices 
 Circuit
 -------
 
-The bank of the active block holds these devices. The conventional bank has only the I_BIAS side, the inverter of PD and the decoupling of VBIAS.
+The bank of the active block holds these devices. The conventional bank has only the I_BIAS side, the inverter of PD and the decoupling of VBIAS, which carries about the active bank's whole decoupling area, 1250 um2 in five rows.
 
 .. list-table::
    :header-rows: 1
@@ -76,7 +76,7 @@ The bank of the active block holds these devices. The conventional bank has only
 
 A bias generator draws 5 uA out of IBIAS and 15 uA out of IFB. The master of I_BIAS is a quarter of one MB and sits under a quarter-size copy of the MLSA's source switch, so each word's MB carries 20 uA. The master of I_FB is the narrowest PMOS that the kit allows, so that its current, which flows whenever PD is low, stays small. MF in each MLSA mirrors it and carries about 260 uA into a match line at 0.3 V at tt. MF sits in the MLSA and not in the bank, because its source is SF's drain and its drain is MLS, two nodes inside the MLSA that a copy in the bank would have to carry across the column's edge in every word. The replica is an NMOS diode of M2's length in four fingers, fed by a PMOS on VBIAS, so VRES tracks M2's threshold over process and temperature. The load M3 of each MLSA takes its gate from VBIAS, so the bank needs no separate load line.
 
-The decoupling uses channels 1 um long. A channel of 5 um holds only about a third of its capacitance at 1 GHz in the kit's NQS transistor model, and the kick of the source switches comes within a few hundred picoseconds. VRES carries more than VBIAS needs per picofarad of its load, because the SWOFF track runs beside the VRES track over the whole MLSA column and couples every switch edge into it.
+The decoupling uses channels 1 um long. A channel of 5 um holds only about a third of its capacitance at 1 GHz in the kit's NQS transistor model, and the kick of the source switches comes within a few hundred picoseconds. VRES carries more than VBIAS needs per picofarad of its load, because the SWOFF track runs beside the VRES track over the whole MLSA column and couples every switch edge into it. The Metal1 over each row's source and drain strips is widened by 0.3 um on either side, over the gates' edges. That adds capacitance to the decoupling and brings the core block's tile to the kit's Metal1 density.
 
 Ports
 -----
@@ -176,15 +176,15 @@ The figures come from ``signoff sim signoff/tcam.toml ibias kick bank_wake bank_
      - ff, sample 27
    * - kick (5 mV)
      - ``kick``, VBIAS, VFB or VRES within 300 ps
-     - 4.27 mV, on VRES
+     - 4.26 mV, on VRES
      - ss, 1.32 V, 85 C
    * - vbias_search (5 mV)
      - ``kick``, VBIAS within 1.5 ns
-     - 4.34 mV
+     - 4.33 mV
      - ff, 1.32 V, 85 C
    * - vfb_search, printed only
      - ``kick``, VFB within 1.5 ns
-     - 12.3 mV
+     - 12.2 mV
      - ff, 1.32 V, 85 C
    * - vres_search, printed only
      - ``kick``, VRES within 1.5 ns
@@ -192,14 +192,14 @@ The figures come from ``signoff sim signoff/tcam.toml ibias kick bank_wake bank_
      - ff, 1.32 V, 0 C
    * - bank_wake (4095 cycles)
      - ``bank_wake``, cycles of 1 ns
-     - 2176
+     - 2182
      - ss, 1.08 V, 85 C
    * - bank_standby (1 uA)
      - ``bank_standby``, supply current with PD high
      - 0.66 nA
      - tt, 27 C
 
-The mean word current lies between 20.02 and 20.42 uA over the grid. The wake-up count is at most 2050 at tt, 2176 at ss and 1910 at ff, each at 1.08 V and 85 C, and VBIAS is the last line to settle at every point. The spread's mean over the 40 samples is 0.0119 at tt, 0.0107 at ss and 0.0128 at ff.
+The mean word current lies between 20.00 and 20.40 uA over the grid. The wake-up count is at most 2056 at tt, 2182 at ss and 1915 at ff, each at 1.08 V and 85 C, and VBIAS is the last line to settle at every point. The spread's mean over the 40 samples is 0.0119 at tt, 0.0107 at ss and 0.0128 at ff.
 
 The kick bench closes all nine source switches with every match line matching, through the source shut-off latch, so that MLOFF ends the search as it does in the block. VFB and VRES move by more than 5 mV over the whole search, since the matching lines' SP and MLS rise towards 1 V under MF's and M2's gates. These moves are printed and not held to a limit. The MLSA study met every search row with a schematic bank of 600 um2 on VBIAS and 100 um2 on VRES in 5 um channels, which let both lines move further.
 

@@ -66,7 +66,7 @@ The tiling abuts the parts and draws only the wires between them.
 Fill
 ----
 
-The block is a finished tile. ``glomatch::block::fill`` flattens a copy of the block, runs Magic's ``patternfill`` output style of the kit over it and writes the fill as its own GDS file, which the cell ``tcam8x16_fill`` stands for in the block. The block's GDS therefore carries the fill unchanged, while extraction sees none of it. The widened Metal1 strips of the bank's decoupling rows and the VSS plates bring Metal1 and Metal3 to the kit's global density of 35 %, and the reference bank carries the active bank's whole decoupling area on VBIAS, which brings its diffusion to 35 %.
+The block is a finished tile. ``glomatch::block::fill`` flattens a copy of the block, runs Magic's ``patternfill`` output style of the kit over it and writes the fill as its own GDS file, which the cell ``tcam8x16_fill`` stands for in the block. The block's GDS therefore carries the fill unchanged, while extraction sees none of it. The widened Metal1 strips of the bank's decoupling rows and the VSS plates bring Metal1 and Metal3 to the kit's global density of 35 %, and the reference bank carries about the active bank's whole decoupling area on VBIAS, which brings its diffusion to 35 %.
 
 Extraction leaves the fill out, so the extracted netlists carry no capacitance to it.
 
@@ -151,9 +151,111 @@ A bias generator draws 5 uA out of IBIAS and 15 uA out of IFB. With PD low, the 
 3. The dummy word decides last and raises MLOFF. The latch then raises SRCOFF and shuts the sources of all nine words, and each word's keeper holds its MLSO.
 4. Sample MLSO0 to MLSO7 after MLOFF, then lower EN and SLEN. MLSO falls and the lines reset.
 
-Keep to the operating rules of the MLSA column and the bias bank. EN stays low while PD is high and for at least 0.5 ns between searches, and the first search after PD falls waits at least 2176 cycles of a 1 ns clock.
+Keep to the operating rules of the MLSA column and the bias bank. EN stays low while PD is high and for at least 0.5 ns between searches, and the first search after PD falls waits at least 2182 cycles of a 1 ns clock.
 
 Results
 -------
 
-The figures in this section come from the run recorded in the report Core block sign-off run, unless a row names another run.
+The figures in this section come from ``signoff run signoff/tcam.toml`` at commit 9d6542f, whose output is the report ``doc/reports/tcam_signoff.txt`` and whose table is ``doc/reports/tcam_spec_table.md``, unless a row names another run. Every figure is measured on the extracted netlists of both blocks. The grid is every combination of 1.08 V and 1.32 V with 0 C and 85 C at tt, ss and ff, and the samples are 40 fixed-seed mismatch samples at each corner's own supply and temperature.
+
+Both blocks pass DRC on the kit's full deck with the density rules, LVS and extraction.
+
+.. list-table:: Rows of the specification and of the project
+   :header-rows: 1
+
+   * - Row (limit)
+     - Worst
+     - Where
+     - Status
+   * - wrong_matches (0), grid
+     - 0
+     - every point
+     - met
+   * - wrong_matches_mc (0), samples
+     - 0
+     - every sample
+     - met
+   * - t_search (1.5 ns), grid
+     - 1.529 ns
+     - ss, 1.08 V, 85 C (1.506 ns at 0 C, at most 1.371 ns elsewhere)
+     - missed
+   * - t_search_mc (1.5 ns), samples
+     - 1.581 ns
+     - ss, sample 28, 32 of 40 samples at ss over the limit (tt at most 1.288 ns, ff 1.084 ns)
+     - missed
+   * - iml_ratio (0.75), grid
+     - 0.737
+     - ss, 1.08 V, 0 C
+     - met
+   * - iml_ratio_mc (0.75), samples
+     - 0.814
+     - ss, sample 35, 10 of 40 samples at ss over the limit (tt at most 0.671, ff 0.673)
+     - missed
+   * - energy_ratio (0.80), grid
+     - 1.009
+     - ff, 1.32 V, 85 C (0.897 at best, tt, 1.08 V, 0 C)
+     - missed
+   * - standby (1 uA), tt
+     - 0.0138 uA
+     - tt, the larger of the sinks on and off
+     - met
+   * - idle_current (10 uA), corners
+     - 46.4 uA
+     - ss, almost all from VDDSA
+     - missed
+   * - wake_search (0), corners
+     - 0
+     - tt, ss and ff
+     - met
+   * - ibias_spread (0.03), grid and samples
+     - 0.0195
+     - ff, sample 27
+     - met
+   * - bank_wake (4095 cycles)
+     - 2182
+     - ss, 1.08 V, 85 C
+     - met
+
+The sense time is the slowest at ss and 1.08 V, where the MLSA's output inverter, with a PMOS of 0.3 um, drives MLSO and MLOFF slowly. The design review's finding 26 describes the wiring that the block uses to lighten that load, and the rows that stay missed. The energy row is out of reach, as the MLSA design study found beside the drawn array. The idle row counts the bank's steady currents, the 20 uA that the reference pins draw and the replica's feed, which flow whenever PD is low. The sources themselves are off between searches, so the block idles at its bias current and not at the 90 uA of sources left on. Hold PD high between bursts of searches if the idle current matters, and wait out the hold-off after PD falls.
+
+The search bench also fails a run in which SP of a k = 16 word or of the dummy word rises above 300 mV in the first 200 ps, or VBIAS moves by more than 5 mV during the search. No run of the sign-off does. SP peaks at 40.4 mV and VBIAS moves by at most 2.86 mV.
+
+Every missed row is listed in ``signoff/pending`` with its figure.
+
+Faults
+------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Fault
+     - Patch
+     - Must fail
+     - Result
+   * - ml_open
+     - one match-line bridge of word 3 left out of the array
+     - lvs
+     - caught
+   * - bank_spacing_cut
+     - word 3's MB in the bank drawn 0.1 um from word 2's
+     - drc
+     - caught
+   * - guard_ring_removed
+     - the bank's guard ring left out
+     - the structure check
+     - caught
+   * - m2_resistive
+     - M2 of every active MLSA 0.5 um wide and 0.52 um long
+     - spec:wrong_matches
+     - caught
+   * - m2_widened
+     - M2 of every active MLSA 8 um wide in eight fingers
+     - spec:t_search
+     - not counted, since t_search fails without the fault too
+
+The patches change the MLSA's device table and its schematic alike, so both faulty blocks pass DRC and LVS, and only the rows can catch them. ``signoff/pending`` lists m2_widened until the block meets t_search.
+
+Cost
+----
+
+A search of the extracted block runs 8 ns with a step cap of 40 ps, which stays within 4 ps of a 20 ps cap in t_ml0 at tt, ss and ff, and skips ngspice's plain Newton start of the operating point, which never converges on the block. ``make cost`` times one search at tt, 1.2 V, 27 C on one core and writes ``doc/reports/block_cost.txt``. It took 40.1 CPU seconds, with the extraction of both blocks that ``signoff sim`` runs first, against the 40 CPU seconds that the CI budget allows a search.

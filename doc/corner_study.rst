@@ -59,12 +59,53 @@ Both crossings meet both rows. The slow and cold crossing gives a larger mismatc
 What is not covered
 -------------------
 
-The crossings of the TCAM core block, whose shortest bench is the search bench, are not run, because the block is not built. That item stays listed in ``signoff/pending``. The 40 samples at each crossing use the same seeds as the corners of the list, so the five mismatch figures are not independent draws.
+The 40 samples at each crossing use the same seeds as the corners of the list, so the five mismatch figures are not independent draws. The TCAM core block's crossings are given in the next section.
+
+Core block
+----------
+
+The shortest bench of the TCAM core block is its search bench. ``make crossings`` ran it on the extracted ``tcam8x16`` at both crossings, once without mismatch and over 40 samples, and wrote ``doc/reports/block_slow_cold.txt`` and ``doc/reports/block_fast_hot.txt``.
+
+.. code-block:: sh
+
+   signoff sim signoff/tcam.toml search --corner ss --at vdd=1.08 --at temp=0 --samples 40
+   signoff sim signoff/tcam.toml search --corner ff --at vdd=1.08 --at temp=85 --samples 40
+
+.. list-table:: Worst at each crossing, without mismatch and over 40 samples
+   :header-rows: 1
+
+   * - Point
+     - Wrong values (0)
+     - t_ml0 (at most 1.5 ns)
+     - I_ML1/I_ML0 (at most 0.75)
+     - Onset less SP of the k = 1 lines
+   * - slow-cold, no mismatch
+     - 0
+     - 1.506 ns
+     - 0.737
+     - 569 mV
+   * - slow-cold, samples
+     - 0
+     - 1.559 ns, 25 of 40 over
+     - 0.832, 18 of 40 over
+     - 412 mV
+   * - fast-hot, no mismatch
+     - 0
+     - 1.139 ns
+     - 0.519
+     - 244 mV
+   * - fast-hot, samples
+     - 2, in 5 of 40 samples
+     - 1.187 ns
+     - 0.626
+     - 64 mV
+
+The block misses rows at both crossings. Slow and cold, it is too slow and its current ratio too high, as at the slow corner of the list, since the MLSA's output inverter drives MLSO and MLOFF slowly at low supply (the core block guide, Results). Fast and hot, five samples read one or two k = 1 words as matches. In each, SP of a k = 1 line rises to 431 to 464 mV, within 64 to 102 mV of the feedback onset, which is the replica mismatch of the design review's finding 19. Beside the drawn array the study kept 136 mV there. Neither miss is mended. Both stay listed in ``signoff/pending`` under ``glomatch:study:corner_crossings``, and neither point is a row of the sign-off.
 
 MLSA study beside the drawn array
 ---------------------------------
 
-The core block is not built, so its search bench has not run at the crossings. The MLSA design study's ``search_af_array`` bench, which places the drawn array's extracted netlist beside the schematic sense amplifiers, bank and latch, ran 40 samples at each crossing.
+Before the block was built, the MLSA design study's ``search_af_array`` bench, which places the drawn array's extracted netlist beside the schematic sense amplifiers, bank and latch, ran 40 samples at each crossing.
 
 .. code-block:: sh
 

@@ -19,7 +19,7 @@ design study and the cell netlists, and that worked each case in small ngspice
 runs of its own with lumped match lines. Its report is
 ``doc/reports/mlsa_review.txt``, and its decks are not kept.
 
-Release 1 built the primitives. The core block is not laid out yet, but
+Release 1 built the primitives. Before the core block was laid out,
 the MLSA design study ran its sense amplifiers, bias bank and latch at
 schematic level on an eight-word array, and its benches and meter tests now
 cover findings 1 to 9, 16 and 17 at that level. The checks
@@ -66,9 +66,9 @@ Findings
        test checks it with kicks up and down. The bank's ``kick`` bench on the
        extracted bank, MLSA column and latch holds the row ``kick`` (VBIAS,
        VFB and VRES within 300 ps) and the row ``vbias_search`` (VBIAS within
-       1.5 ns) to 5 mV, at most 4.27 and 4.34 mV over the grid with 750 um2
-       on VBIAS (the bias bank guide, Results). The 5 mV check in the block's
-       search bench stays pending under ``tcam:spec:wrong_matches``.
+       1.5 ns) to 5 mV, at most 4.26 and 4.33 mV over the grid with 750 um2
+       on VBIAS (the bias bank guide, Results). The block's search bench
+       holds VBIAS within 5 mV in every run, at most 2.86 mV in the tcam sign-off run.
    * - 3, results decay after MLOFF
      - Once MLOFF shut the sources, FB recovered and MLOFF fell, so a plain
        buffer on SRCOFF turned every source back on and the results changed
@@ -251,9 +251,10 @@ Findings
        (``grid_search.txt``). The worst of 40 samples at tt reads 0.936
        (``samples_tt.txt``), a miss that is recorded in the pending row
        ``tcam:spec:iml_ratio_mc``. The rows on the extracted word rows
-       are planned in the search bench of the core block, which is not built,
-       so nothing runs them yet. They stay pending under
-       ``tcam:spec:iml_ratio`` and ``tcam:spec:iml_ratio_mc``.
+       run in the core block's search bench. The block meets
+       ``iml_ratio`` over the grid, at most 0.737, and misses
+       ``iml_ratio_mc`` at ss, up to 0.814 (the core block guide, Results),
+       which stays pending.
    * - 17, bias-line kick
      - In the probe, four words starting at once moved VBIAS by 4 to 11 mV
        with 1 pF of decoupling, against the search bench's 5 mV. Nine words
@@ -269,9 +270,9 @@ Findings
        3.28 mV over 40 samples at tt (``samples_tt.txt``). The decoupling is
        now sized from the kick bench of the extracted bank, with all nine
        words starting at once. VBIAS carries 750 um2, which holds its move to
-       4.34 mV over the whole search (the bias bank guide, Results). The 5 mV
-       check on the extracted block stays pending under
-       ``tcam:spec:wrong_matches``.
+       4.33 mV over the whole search (the bias bank guide, Results). The
+       block's search bench fails a run whose VBIAS moves by more than 5 mV,
+       and no run of the sign-off does.
    * - 18, search right after power-down
      - At tt, 1.2 V, 27 C a search issued 200 ns after PD falls reads every
        word as a match, with a normal MLOFF. VBIAS falls through 600 um2 of
@@ -287,11 +288,11 @@ Findings
        replica, would make the block safe on its own.
      - The review's lumped runs (``mlsa_review.txt``). The bank's
        ``bank_wake`` bench on the extracted bank and MLSA column finds VBIAS,
-       VFB and VRES within 1 % of their final levels after at most 2176 ns
+       VFB and VRES within 1 % of their final levels after at most 2182 ns
        (ss, 1.08 V, 85 C), which the row ``bank_wake`` holds below the 4095
        cycles of a 1 ns clock that the controller's 12-bit hold-off counts.
-       The wake search of the block is not built, so the case stays open
-       under ``tcam:spec:wake_search``.
+       The block's ``wake`` bench searches mismatching words right after that
+       hold-off and finds no match at tt, ss and ff (row ``wake_search``).
    * - 19, replica mismatch at ff and 1.08 V
      - At ff, 1.08 V, 85 C, M2 is close to saturation even on a k = 1 line,
        so SP of that line follows VRES at about -2.9 V/V. With the replica 3
@@ -356,7 +357,7 @@ Findings
        down by 9 to 12 mV with 100 um2 of decoupling, against the kick row's
        5 mV. The schematic bench reads 3 mV, since it has no wiring.
      - medium, a project row is missed and M2's gate moves in every word
-     - VRES carries 312.5 um2 of decoupling, which holds the kick to 4.27 mV
+     - VRES carries 312.5 um2 of decoupling, which holds the kick to 4.26 mV
        over the grid. Moving SWOFF away from VRES, or a quiet track between
        them, would remove the coupling at no area, but the MLSA is signed off
        as drawn and is not changed here.
@@ -389,6 +390,22 @@ Findings
      - ``make study_drawn`` (the MLSA design study, Results with the drawn
        column and bank). The rows stay pending under ``tcam:spec:t_search_mc``
        and ``tcam:spec:iml_ratio_mc`` until the block's search bench runs.
+
+   * - 26, the block's wires load the MLSA's output inverter
+     - The MLSA decides with a skewed inverter whose PMOS is 0.3 um wide, and
+       in the block it drives MLSO across the bank and MLOFF down the MLSA
+       column to the latch. With both on Metal3 and Metal2, MLOFF rose in
+       1.07 ns (10 to 90 %) at ss, 1.08 V, 0 C, the dummy word trailed the
+       slowest matching word by 570 ps, and I_ML1/I_ML0 read 0.921 there.
+     - high, two specification rows are missed
+     - MLOFF and MLSO run on Metal5. The ratio then reads 0.737 and the lag
+       247 ps at that point, and t_ml0 falls from 1.552 to 1.506 ns. The
+       sense time at ss, 1.08 V stays over 1.5 ns, and a wider output
+       inverter does not fit the MLSA as drawn.
+     - The block's ``search`` bench in ``signoff run signoff/tcam.toml``
+       (the core block guide, Results). The rows stay pending under
+       ``tcam:spec:t_search``, ``tcam:spec:t_search_mc`` and
+       ``tcam:spec:iml_ratio_mc``.
 
 Points raised and not taken as faults
 -------------------------------------

@@ -123,7 +123,7 @@ The column decides correctly only when its inputs keep to these rules. The searc
      - What breaks otherwise
    * - EN is low whenever PD is high.
      - PD pulls VBIAS to VDDSA, which turns off each word's load M3. With EN high, MP is off too, and FB of a mismatching word floats down until the word reads as a match (design review finding 20).
-   * - The first search after PD falls waits until VBIAS, VFB and VRES have settled, at most 2176 cycles of a 1 ns clock over the grid and the corners (the bias bank guide, Results).
+   * - The first search after PD falls waits until VBIAS, VFB and VRES have settled, at most 2182 cycles of a 1 ns clock over the grid and the corners (the bias bank guide, Results).
      - With VRES still low, M2 is off while MB conducts, and every word reads as a match with a normal MLOFF (finding 18).
    * - EN stays low for at least 0.5 ns between searches.
      - With a gap of 100 to 200 ps at ss, a search returns the previous result or none (finding 22).
@@ -133,4 +133,4 @@ Results
 
 The run of ``signoff run signoff/tcam.toml`` recorded in ``doc/reports/tcam_signoff.txt`` finds no DRC error in the three cells, matches each to its schematic in LVS and extracts each. The MLSA's stretch row ``mlsa_area`` reads 128.65 um2 against the specification's 30 um2, a miss that ``signoff/pending`` lists. RS is 12.5 um long and sets most of the width, and about 2 um of the width is kept free for M2.
 
-The column is not yet tiled with the array or the bias bank. The search rows measured so far place the drawn array beside the schematics of these cells (MLSA design study, Results on the drawn array).
+The core blocks tile the column between the bias bank and the array (the core block guide). Their search rows, measured on the extracted blocks, are given there.

@@ -62,7 +62,7 @@ namespace eval glomatch::bias_bank {
     }
 
     # Decoupling rows of the conventional bank
-    # Its VBIAS carries the active bank's whole decoupling area, which also fills its tile to the
+    # Its VBIAS carries about the active bank's whole decoupling area, which also fills its tile to the
     # kit's diffusion density.
     variable conventional_decoupling {
         VBIAS pmos 10   1 25
