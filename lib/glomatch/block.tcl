@@ -67,13 +67,7 @@ proc glomatch::block::horizontal {layer y x0 x1} {
 
 # Read a cell property of a placed cell's file
 proc glomatch::block::cell_property {cell folder key} {
-    set here [pwd]
-    cd $folder
-    try {
-        load $cell -silent
-    } finally {
-        cd $here
-    }
+    glomatch::load_from $cell $folder
     if {[catch {property $key} value] || $value eq ""} {
         glomatch::fail "cell $cell records no property $key"
     }
@@ -107,13 +101,7 @@ proc glomatch::block::fresh_cell {name path} {
 # Read the bounding box of a cell's file in um
 # Magic's box values come in um under the kit's start-up file.
 proc glomatch::block::cell_box {cell folder} {
-    set here [pwd]
-    cd $folder
-    try {
-        load $cell -silent
-    } finally {
-        cd $here
-    }
+    glomatch::load_from $cell $folder
     select top cell
     return [box values]
 }
@@ -491,13 +479,7 @@ proc glomatch::block::fill {name args} {
     }
 
     # Flatten a copy of the block and write its fill
-    set here [pwd]
-    cd $dir
-    try {
-        load $name -silent
-    } finally {
-        cd $here
-    }
+    glomatch::load_from $name $dir
     select top cell
     set bounds [box values]
     if {[lsearch -glob [cellname list children $name] ${fill}*] >= 0} {
@@ -530,12 +512,7 @@ proc glomatch::block::fill {name args} {
     glomatch::save_cell [file join $dir $fill.mag]
 
     # Place the fill in the block
-    cd $dir
-    try {
-        load $name -silent
-    } finally {
-        cd $here
-    }
+    glomatch::load_from $name $dir
     glomatch::tcam::place $fill XF 0 0
     return [glomatch::save_cell $path]
 }

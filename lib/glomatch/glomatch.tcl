@@ -194,6 +194,18 @@ proc glomatch::save_cell {path} {
     return $path
 }
 
+# Load a cell from its file in a folder, and come back
+# Magic reads a subcell's file from the working folder, so change to the cell's folder to load it.
+proc glomatch::load_from {cell folder} {
+    set here [pwd]
+    cd $folder
+    try {
+        load $cell -silent
+    } finally {
+        cd $here
+    }
+}
+
 # Open a cell for drawing
 # Take it from memory when loaded, else from its file, else start it empty.
 proc glomatch::open_cell {name path} {

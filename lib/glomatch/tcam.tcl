@@ -265,13 +265,7 @@ proc glomatch::tcam::cell {name args} {
 # Read a cell's pitch in um
 # Stop when the cell has none, since tiling by its drawn extent would overlap the wells.
 proc glomatch::tcam::pitch {cell folder} {
-    set here [pwd]
-    cd $folder
-    try {
-        load $cell -silent
-    } finally {
-        cd $here
-    }
+    glomatch::load_from $cell $folder
     if {[catch {property glomatch_pitch} pitch] || [llength $pitch] != 2} {
         glomatch::fail "cell $cell records no pitch (property glomatch_pitch)"
     }
@@ -351,13 +345,7 @@ proc glomatch::tcam::port_um {name layer x0 y0 x1 y1 index} {
 
 # Find a port label of a placed cell in um
 proc glomatch::tcam::label_box {cell folder name} {
-    set here [pwd]
-    cd $folder
-    try {
-        load $cell -silent
-    } finally {
-        cd $here
-    }
+    glomatch::load_from $cell $folder
 
     # Park the box off the grid first
     # Batch Magic's findlabel only prints a missing label, so an unmoved box is the sign of one.
