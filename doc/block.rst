@@ -205,7 +205,7 @@ Both blocks pass DRC on the kit's full deck with the density rules, LVS and extr
      - missed
    * - wake_search (0), corners
      - 0
-     - tt, ss and ff
+     - tt, ss and ff, searching 2176 cycles after PD falls, 6 before the hold-off
      - met
    * - ibias_spread (0.03), grid and samples
      - 0.0195

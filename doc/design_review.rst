@@ -291,8 +291,9 @@ Findings
        VFB and VRES within 1 % of their final levels after at most 2182 ns
        (ss, 1.08 V, 85 C), which the row ``bank_wake`` holds below the 4095
        cycles of a 1 ns clock that the controller's 12-bit hold-off counts.
-       The block's ``wake`` bench searches mismatching words right after that
-       hold-off and finds no match at tt, ss and ff (row ``wake_search``).
+       The block's ``wake`` bench searches mismatching words 2176 cycles after
+       PD falls, 6 cycles before that hold-off, and finds no match at tt, ss
+       and ff (row ``wake_search``).
    * - 19, replica mismatch at ff and 1.08 V
      - At ff, 1.08 V, 85 C, M2 is close to saturation even on a k = 1 line,
        so SP of that line follows VRES at about -2.9 V/V. With the replica 3

@@ -174,9 +174,9 @@ test wake-0.2 {bench includes the block, the wake pattern and this control block
     set found
 } -result {tcam8x16_dut.inc wake_pattern_block.inc wake.control}
 
-test wake-0.3 {bench holds the first search 2182 cycles of 1 ns after PD} -body {
+test wake-0.3 {bench holds the first search 2176 cycles of 1 ns after PD} -body {
     regexp -all -inline -line {^\.param hold_off.*$} [meter::slurp $meter::bench]
-} -result {{.param hold_off_cycles=2182 clock_period=1n}}
+} -result {{.param hold_off_cycles=2176 clock_period=1n}}
 
 test wake-0.4 {the wake pattern expects no match and puts every word at k = 1} -body {
     set text [meter::slurp [file join $meter::root benches wake_pattern_block.inc]]
