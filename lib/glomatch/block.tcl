@@ -19,8 +19,9 @@ namespace eval glomatch::block {
         EN    6.70
     }
 
-    # Latch stubs that reach the column, in their order of jog levels
-    variable latch_nets {MLOFF VDDSA RST SWOFF EN}
+    # Latch stubs that reach the column's tracks, in their order of jog levels
+    # MLOFF jogs at its own level too, but rises to Metal5 instead of a track.
+    variable latch_nets {VDDSA RST SWOFF EN}
 
     # VSS plates over the bank's decoupling: gap to other Metal3, and the ring's margin and width in um
     variable plate_gap 0.60
@@ -130,6 +131,13 @@ proc glomatch::block::middle {rect} {
 proc glomatch::block::name {net layer rect {index 0}} {
     paint $layer {*}$rect
     glomatch::tcam::label_um $net $layer {*}$rect $index
+}
+
+# Stack Metal3 up to Metal5 at a point, with Metal4 of the minimum area
+proc glomatch::block::up_to_metal5 {x y} {
+    cut via3 $x $y
+    cut via4 $x $y
+    paint metal4 [expr {$x - 0.15}] [expr {$y - 0.25}] [expr {$x + 0.15}] [expr {$y + 0.25}]
 }
 
 # Join a latch stub or a bank line to an MLSA track in the foot
@@ -299,23 +307,31 @@ proc glomatch::block::draw {name kind dir} {
     set mlso_x [expr {$column_x + $mlso_rise}]
     for {set word 0} {$word < $words - 1} {incr word} {
         set y [expr {[lindex $rows $word] + [glomatch::mlsa::level MLSO]}]
-        cut via3 $mlso_x $y
-        cut via4 $mlso_x $y
-        paint metal4 [expr {$mlso_x - 0.15}] [expr {$y - 0.25}] [expr {$mlso_x + 0.15}] [expr {$y + 0.25}]
+        up_to_metal5 $mlso_x $y
         paint metal5 0 [expr {$y - 0.10}] [expr {$mlso_x + 0.15}] [expr {$y + 0.10}]
     }
 
-    # Run MLOFF from the dummy word's output down to the foot on Metal5
-    # The dummy's output inverter is weak, and the Metal2 track between VRES and EN would load it with
-    # twice the capacitance of a Metal5 line over the column, which holds nothing else.
+    # Place the latch's stubs in the block
+    # The flipped latch has its stubs at the block's bottom edge, so each rises on Metal3 first.
+    set placed_latch {}
+    dict for {net rect} $latch_ports {
+        dict set placed_latch $net [move $rect $latch_left $foot 1]
+    }
+
+    # Run MLOFF from the dummy word's output down to the latch on Metal5
+    # The dummy's output inverter is weak, and Metal5 over the column holds nothing else, so it
+    # loads MLOFF less than the column's Metal2 track between VRES and EN would.
     set mloff_x [expr {$column_x + [glomatch::mlsa::track MLOFF]}]
     set mloff_y [expr {[lindex $rows end] + [glomatch::mlsa::level MLSO]}]
-    set mloff_foot [expr {[dict get $jogs MLOFF] + 0.10}]
-    cut via3 $mloff_x $mloff_y
-    cut via4 $mloff_x $mloff_y
-    paint metal4 [expr {$mloff_x - 0.15}] [expr {$mloff_y - 0.25}] [expr {$mloff_x + 0.15}] [expr {$mloff_y + 0.25}]
-    cut via4 $mloff_x $mloff_foot
-    vertical metal5 $mloff_x [expr {$mloff_foot - 0.15}] [expr {$mloff_y + 0.15}]
+    set level [dict get $jogs MLOFF]
+    up_to_metal5 $mloff_x $mloff_y
+    vertical metal5 $mloff_x [expr {$level - 0.05}] [expr {$mloff_y + 0.15}]
+    cut via4 $mloff_x [expr {$level + 0.10}]
+    set start_x [middle [dict get $placed_latch MLOFF]]
+    cut via2 $start_x 0.40
+    vertical metal3 $start_x 0.25 [expr {$level + 0.25}]
+    cut via3 $start_x [expr {$level + 0.10}]
+    paint metal4 [expr {$start_x - 0.15}] $level [expr {$mloff_x + 0.15}] [expr {$level + 0.20}]
 
     # Join the bias lines of the bank to their tracks
     foreach net $bias_nets {
@@ -324,23 +340,10 @@ proc glomatch::block::draw {name kind dir} {
         foot_route [expr {$column_x - 0.30}] "" $y0 $track_x $foot
     }
 
-    # Join the latch's stubs to their tracks
-    # The flipped latch has its stubs at the block's bottom edge, so each rises on Metal3 first.
-    set placed_latch {}
-    dict for {net rect} $latch_ports {
-        dict set placed_latch $net [move $rect $latch_left $foot 1]
-    }
+    # Join the latch's other stubs to their tracks
     foreach net $latch_nets {
         set start_x [middle [dict get $placed_latch $net]]
         set track_x [expr {$column_x + [glomatch::mlsa::track $net]}]
-        if {$net eq "MLOFF"} {
-            set level [dict get $jogs MLOFF]
-            cut via2 $start_x 0.40
-            vertical metal3 $start_x 0.25 [expr {$level + 0.25}]
-            cut via3 $start_x [expr {$level + 0.10}]
-            paint metal4 [expr {$start_x - 0.15}] $level [expr {$track_x + 0.15}] [expr {$level + 0.20}]
-            continue
-        }
         foot_route $start_x 0.40 [dict get $jogs $net] $track_x $foot
     }
 
