@@ -38,8 +38,8 @@ Vblb BLB 0 {vdd}
 .param wake_start=10.025n
 Vpd PD 0 PWL(0 {vdd} 10n {vdd} 10.05n 0)
 
-* Search twice right after the hold-off
-* The first EN passes half the supply exactly one hold-off after PD, a cycle earlier than the
+* Search twice right after the counted cycles
+* The first EN passes half the supply exactly the counted cycles after PD, earlier than the
 * controller's own EN, and each search holds EN for 4 ns. EN stays low for 1 ns between the
 * searches, twice the shortest gap that the column allows. SLEN rises 200 ps before each EN.
 .param first_search={wake_start + hold_off_cycles*clock_period}
