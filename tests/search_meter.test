@@ -979,7 +979,7 @@ test meter-6.13 {a negative VBIAS limit fails after the kick is printed} -body {
 
 test meter-7.1 {the block bench includes the block, its pattern, its timing and this control block} -body {
     set found {}
-    foreach line [split [meter::slurp [file join $meter::root benches search.sp]] \n] {
+    foreach line [split [meter::slurp [file join $meter::root benches search_block.inc]] \n] {
         if {[regexp -nocase {^\.include\s+\$ROOT/benches/(\S+)$} [string trim $line] -> file]} {
             lappend found $file
         }
@@ -988,7 +988,7 @@ test meter-7.1 {the block bench includes the block, its pattern, its timing and 
 } -result {tcam8x16_dut.inc search_pattern_block.inc search_block_timing.inc search.control}
 
 test meter-7.2 {the block bench probes xdut and holds SP to 300 mV and VBIAS to 5 mV} -body {
-    set text [meter::slurp [file join $meter::root benches search.sp]]
+    set text [meter::slurp [file join $meter::root benches search_block.inc]]
     regexp -all -inline -line {^set\s+\S+\s*=.*$} $text
 } -result {{set probe_path = "xdut."} {set sp_peak_limit_mv = 300} {set vbias_kick_limit_mv = 5}}
 
@@ -996,6 +996,20 @@ test meter-7.3 {the block's timing holds EN to 8 ns and runs 8.2 ns at a 40 ps c
     set text [meter::slurp [file join $meter::root benches search_block_timing.inc]]
     list [regexp -all -inline -line {^Ven .*$} $text] [regexp -all -inline -line {^\.csparam .*$} $text]
 } -result {{{Ven EN 0 PWL(0 0 300p 0 350p {vdd} 8n {vdd} 8.05n 0)}} {{.csparam search_stop=8.2n search_max_step=40p}}}
+
+test meter-7.4 {both block decks run the shared body, with word 3 at the supply and 42 mV above it} -body {
+    set found {}
+    foreach deck {search.sp search_offset.sp} {
+        set text [meter::slurp [file join $meter::root benches $deck]]
+        lappend found [regexp -all -inline -line {^\.(?:param|include)\s.*$} $text]
+    }
+    set found
+} -result {{{.param ml3_offset=0} {.include $ROOT/benches/search_block.inc}} {{.param ml3_offset=42m} {.include $ROOT/benches/search_block.inc}}}
+
+test meter-7.5 {the block body feeds only word 3 through the offset} -body {
+    set text [meter::slurp [file join $meter::root benches search_block.inc]]
+    regexp -all -inline -line {^Vml\d\s.*ml3_offset.*$} $text
+} -result {{Vml3 VDDML3 0 {vdd+ml3_offset}}}
 
 # Report and exit
 set failed $::tcltest::numTests(Failed)
