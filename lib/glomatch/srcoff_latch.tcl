@@ -32,12 +32,25 @@ namespace eval glomatch::srcoff_latch {
     variable output_width 0.38
 
     # Inverter widths and fingers
+    # R2 is the RSTB half of a NAND whose NMOS stands on RS's, so RST rises as soon as SRCOFFB falls.
     variable inverters {
         D1 {2 4 1}
         D2 {8 16 4}
-        R1 {0.5 1 1}
-        R2 {2 4 1}
+        R1 {0.6 1.2 1}
+        R2 {4 4 2}
     }
+
+    # SRCOFFB half of the RST NAND, widths and fingers
+    variable rst_pair {4 8 2}
+
+    # NMOS width of the latch in um
+    # MLOFF sets the latch through one wide NMOS, against a PMOS that only SRCOFF turns off, so that
+    # SRCOFFB falls early on MLOFF's slow edge while MLOFF carries no more gate than before.
+    variable latch_nmos 1.50
+
+    # Level of SRCOFFB's Metal4 run to the RST NAND in um
+    # The block's foot leaves Metal4 free at this height over the flipped latch.
+    variable srcoffb_run 7.00
 
     # Logic columns in um
     # Stand the EN gate 30 nm further off its supply contact, clear of the wider PMOS diffusion's end.
@@ -170,11 +183,16 @@ proc glomatch::srcoff_latch::device {geometry type x y} {
 }
 
 # Drop cuts along a strip
-proc glomatch::srcoff_latch::strip_cuts {strip} {
+# Skip the lowest cuts when asked, so that a Metal2 jog can pass under the strip's lane.
+proc glomatch::srcoff_latch::strip_cuts {strip {skip 0}} {
     lassign $strip x0 y0 x1 y1
     set x [centre $strip]
     set heights {}
     for {set y [expr {$y0 + 0.145}]} {$y + 0.145 <= $y1 + 1e-9} {set y [expr {$y + 0.60}]} {
+        if {$skip > 0} {
+            incr skip -1
+            continue
+        }
         cut $x $y
         lappend heights $y
     }
@@ -207,11 +225,13 @@ proc glomatch::srcoff_latch::logic {columns} {
     variable pmos_top
     variable vss_rail
     variable vdd_rail
+    variable latch_nmos
+    variable high_track
     set p glomatch::tcam::paint_um
     dict with columns {}
 
     # Draw the latch's diffusion
-    set latch_nmos_top [expr {$nmos_bottom + 0.30}]
+    set latch_nmos_top [expr {$nmos_bottom + $latch_nmos}]
     set latch_pmos_bottom [expr {$pmos_top - 1.20}]
     set inverter_pmos_bottom [expr {$pmos_top - 0.60}]
     $p ndiff [expr {$left_supply - 0.15}] $nmos_bottom [expr {$enb_contact + 0.15}] $latch_nmos_top
@@ -239,9 +259,12 @@ proc glomatch::srcoff_latch::logic {columns} {
     }
 
     # Run the gate columns
-    foreach x [list $mloff_gate $srcoff_gate $srcoffb_gate $enb_gate $en_gate $nand_en_gate $nand_srcoffb_gate] {
+    # Stop MLOFF's column at its pad, so that the PMOS under it is only diffusion and SRCOFF's PMOS
+    # pulls SRCOFFB up on its own.
+    foreach x [list $srcoff_gate $srcoffb_gate $enb_gate $en_gate $nand_en_gate $nand_srcoffb_gate] {
         gate $x [expr {$nmos_bottom - 0.18}] [expr {$pmos_top + 0.18}]
     }
+    gate $mloff_gate [expr {$nmos_bottom - 0.18}] [expr {$high_track + 0.15}]
 
     # Tie supplies to the rails
     foreach x [list $left_supply $middle_supply $inverter_supply $nand_supply] {
@@ -321,7 +344,8 @@ proc glomatch::srcoff_latch::wire_logic {columns} {
 }
 
 # Place a generated inverter
-proc glomatch::srcoff_latch::inverter {nmos_geometry pmos_geometry x} {
+# With tie 0 the NMOS sources stay off the VSS rail, for a NAND whose other NMOS stands below.
+proc glomatch::srcoff_latch::inverter {nmos_geometry pmos_geometry x {tie 1}} {
     variable nmos_bottom
     variable pmos_top
     variable vss_rail
@@ -335,7 +359,9 @@ proc glomatch::srcoff_latch::inverter {nmos_geometry pmos_geometry x} {
     foreach nmos_strip [dict get $nmos strips] pmos_strip [dict get $pmos strips] {
         if {$index % 2 == 0} {
             lassign $nmos_strip x0 y0 x1 y1
-            glomatch::tcam::paint_um metal1 $x0 [lindex $vss_rail 1] $x1 $y0
+            if {$tie} {
+                glomatch::tcam::paint_um metal1 $x0 [lindex $vss_rail 1] $x1 $y0
+            }
             lassign $pmos_strip x0 y0 x1 y1
             glomatch::tcam::paint_um metal1 $x0 $y1 $x1 [lindex $vdd_rail 0]
         }
@@ -350,12 +376,13 @@ proc glomatch::srcoff_latch::inverter {nmos_geometry pmos_geometry x} {
 }
 
 # Join an inverter's drains
-proc glomatch::srcoff_latch::drains {placed} {
+# Skip the lowest NMOS cuts when asked, as strip_cuts does.
+proc glomatch::srcoff_latch::drains {placed {skip 0}} {
     set lanes {}
     set index 0
     foreach nmos_strip [dict get $placed nmos strips] pmos_strip [dict get $placed pmos strips] {
         if {$index % 2} {
-            set bottom [expr {[lindex [strip_cuts $nmos_strip] 0] - 0.145}]
+            set bottom [expr {[lindex [strip_cuts $nmos_strip $skip] 0] - 0.145}]
             set top [expr {[lindex [strip_cuts $pmos_strip] end] + 0.145}]
             set x [centre $nmos_strip]
             lane $x $bottom $top
@@ -366,15 +393,68 @@ proc glomatch::srcoff_latch::drains {placed} {
     return $lanes
 }
 
+# Wire the RST NAND
+# R2's NMOS sources and RS's NMOS drain meet on a Metal2 jog under R2's RST lane, RS's PMOS drain
+# joins that lane near the top, and SRCOFFB comes from the logic on Metal4 to RS's gate bar.
+proc glomatch::srcoff_latch::rst_nand {r2 rs rst_x srcoffb_x} {
+    variable srcoffb_run
+
+    # Join the NMOS stack's middle node
+    # Run the jog 0.05 um past its end cuts, which the Metal2 endcap rule asks for.
+    set r2_nmos [dict get $r2 nmos strips]
+    set rs_nmos [dict get $rs nmos strips]
+    set middle_y [expr {[lindex [lindex $r2_nmos 0] 1] + 0.145}]
+    set ends {}
+    foreach strip [list [lindex $r2_nmos 0] [lindex $r2_nmos 2] [lindex $rs_nmos 1]] {
+        cut [centre $strip] $middle_y
+        lappend ends [centre $strip]
+    }
+    jog $middle_y [expr {[lindex $ends 0] - 0.05}] [expr {[lindex $ends end] + 0.05}]
+
+    # Join RS's PMOS drain to RST
+    set drain [lindex [dict get $rs pmos strips] 1]
+    set heights [strip_cuts $drain]
+    set drain_x [centre $drain]
+    lane $drain_x [expr {[lindex $heights 0] - 0.145}] [expr {[lindex $heights end] + 0.145}]
+    jog [lindex $heights end] $rst_x $drain_x
+
+    # Bring SRCOFFB over the drivers
+    lassign [dict get $rs bar] x0 y0 x1 y1
+    set bar_x [expr {($x0 + $x1) / 2}]
+    set bar_y [expr {($y0 + $y1) / 2}]
+    stack $srcoffb_x $srcoffb_run 2
+    glomatch::tcam::paint_um metal4 [expr {$srcoffb_x - 0.15}] [expr {$srcoffb_run - 0.10}] \
+        [expr {$bar_x + 0.15}] [expr {$srcoffb_run + 0.10}]
+    glomatch::tcam::paint_um metal4 [expr {$bar_x - 0.15}] [expr {$bar_y - 0.15}] \
+        [expr {$bar_x + 0.15}] [expr {$srcoffb_run + 0.10}]
+    stack $bar_x $bar_y 1
+}
+
+# Stack vias from Metal4 down to Metal2 or Metal1 at a point
+# Give the Metal2 and Metal3 pads the minimum area of 0.144 um2, since nothing else joins them.
+proc glomatch::srcoff_latch::stack {x y lowest} {
+    set p glomatch::tcam::paint_um
+    if {$lowest == 1} {
+        via $x $y
+    }
+    $p metal2 [expr {$x - 0.14}] [expr {$y - 0.26}] [expr {$x + 0.14}] [expr {$y + 0.26}]
+    $p via2 [expr {$x - 0.10}] [expr {$y - 0.10}] [expr {$x + 0.10}] [expr {$y + 0.10}]
+    $p metal3 [expr {$x - 0.15}] [expr {$y - 0.25}] [expr {$x + 0.15}] [expr {$y + 0.25}]
+    $p via3 [expr {$x - 0.10}] [expr {$y - 0.10}] [expr {$x + 0.10}] [expr {$y + 0.10}]
+    $p metal4 [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
+}
+
 # Draw the source shut-off latch
 # Usage: glomatch::srcoff_latch NAME -dir FOLDER
 # One row at the drivers' height: the NOR latch with the EN inverter, the NAND of EN and SRCOFFB,
-# and the four inverters that drive SWOFF and RST. Every port leaves the top edge on Metal2.
+# the three inverters that drive SWOFF and RSTB, and the NAND of RSTB and SRCOFFB that drives RST.
+# Every port leaves the top edge on Metal2.
 proc glomatch::srcoff_latch {name args} {
     variable srcoff_latch::height
     variable srcoff_latch::pitch
     variable srcoff_latch::columns
     variable srcoff_latch::inverters
+    variable srcoff_latch::rst_pair
     variable srcoff_latch::vss_rail
     variable srcoff_latch::middle_track
     variable srcoff_latch::driver_track
@@ -383,15 +463,16 @@ proc glomatch::srcoff_latch {name args} {
     set path [file join $dir $name.mag]
     set p glomatch::tcam::paint_um
 
-    # Generate the inverters' devices
+    # Generate the devices of the inverters and the NAND's second pair
     # Split each width over its fingers, since the kit generator takes the width of one finger.
     set scratch [file join $dir .glomatch_$name]
     set geometry [dict create]
+    set pairs [dict merge $inverters [dict create RS $rst_pair]]
     try {
-        dict for {inverter sizes} $inverters {
+        dict for {pair sizes} $pairs {
             lassign $sizes nmos_width pmos_width fingers
             foreach type {nmos pmos} width [list $nmos_width $pmos_width] {
-                dict set geometry $inverter $type [glomatch::device::generate $type \
+                dict set geometry $pair $type [glomatch::device::generate $type \
                     [expr {$width / double($fingers)}] 0.13 $fingers $scratch]
             }
         }
@@ -404,8 +485,8 @@ proc glomatch::srcoff_latch {name args} {
     set column [dict map {key offset} $columns {expr {0.46 + $offset}}]
     set x [expr {[dict get $column swn_nmos] + $pitch}]
     set origins [dict create]
-    dict for {inverter sizes} $inverters {
-        dict set origins $inverter $x
+    dict for {pair sizes} $pairs {
+        dict set origins $pair $x
         set x [expr {$x + ([lindex $sizes 2] + 1) * $pitch}]
     }
     set width [expr {$x - $pitch + 0.15 + 0.31}]
@@ -421,12 +502,14 @@ proc glomatch::srcoff_latch {name args} {
     srcoff_latch::logic $column
     srcoff_latch::wire_logic $column
 
-    # Place the inverters
+    # Place the inverters and the NAND's second pair
     set placed [dict create]
-    dict for {inverter x} $origins {
-        dict set placed $inverter [srcoff_latch::inverter \
-            [dict get $geometry $inverter nmos] [dict get $geometry $inverter pmos] $x]
+    dict for {pair x} $origins {
+        dict set placed $pair [srcoff_latch::inverter \
+            [dict get $geometry $pair nmos] [dict get $geometry $pair pmos] $x [expr {$pair ne "R2"}]]
     }
+    set rst_half [dict get $placed RS]
+    dict unset placed RS
 
     # Drive the first inverter
     set swn [dict get $column swn_nmos]
@@ -439,7 +522,7 @@ proc glomatch::srcoff_latch {name args} {
     set lanes [dict create]
     set previous ""
     dict for {inverter item} $placed {
-        dict set lanes $inverter [srcoff_latch::drains $item]
+        dict set lanes $inverter [srcoff_latch::drains $item [expr {$inverter eq "R2"}]]
         if {$previous ne ""} {
             set source [srcoff_latch::centre [lindex [dict get $item nmos strips] 0]]
             srcoff_latch::via $source $driver_track
@@ -457,9 +540,10 @@ proc glomatch::srcoff_latch {name args} {
     $p metal2 [expr {$swoff_left - 0.10}] $bottom [expr {$swoff_right + 0.10}] $top
     srcoff_latch::lane $swoff [expr {$top - 1.0}] $height $output_width
 
-    # Take RST up
+    # Take RST up and finish its NAND
     lassign [lindex [dict get $lanes R2] 0] rst bottom top
     srcoff_latch::lane $rst $bottom $height $output_width
+    srcoff_latch::rst_nand [dict get $placed R2] $rst_half $rst [dict get $column srcoffb_pmos]
 
     # Take VSS up
     # Run the lane beside the NAND from its VSS contact, where it crosses only Metal1.
