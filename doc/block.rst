@@ -38,7 +38,7 @@ The columns, from left to right, are the bias bank, the MLSA column and the TCAM
      - words 0 to 8
    * - source shut-off latch
      - ``srcoff_latch``, flipped upside down
-     - 46.50 to 57.65
+     - 46.50 to 59.69
      - foot
    * - TCAM array
      - ``tcam_array``
@@ -148,7 +148,7 @@ A bias generator draws 5 uA out of IBIAS and 15 uA out of IFB. With PD low, the 
 
 1. Apply KEY and raise SLEN, with EN low. The resets hold every ML and SP at VSS.
 2. Raise EN. Every word's sources switch on and the lines charge. A matching line rises, its MLSA feeds it I_FB and its MLSO rises.
-3. The dummy word decides last and raises MLOFF. The latch then raises SRCOFF and shuts the sources of all nine words, and each word's keeper holds its MLSO.
+3. The dummy word decides last and raises MLOFF. The latch then raises RST, which grounds every ML, MLS and SP, and next shuts the sources of all nine words. Each word's keeper holds its MLSO.
 4. Sample MLSO0 to MLSO7 after MLOFF, then lower EN and SLEN. MLSO falls and the lines reset.
 
 Keep to the operating rules of the MLSA column and the bias bank. EN stays low while PD is high and for at least 0.5 ns between searches, and the first search after PD falls waits at least 2182 cycles of a 1 ns clock.
@@ -156,7 +156,7 @@ Keep to the operating rules of the MLSA column and the bias bank. EN stays low w
 Results
 -------
 
-The figures in this section come from ``signoff run signoff/tcam.toml`` at commit 9d6542f, whose output is the report ``doc/reports/tcam_signoff.txt`` and whose table is ``doc/reports/tcam_spec_table.md``, unless a row names another run. Every figure is measured on the extracted netlists of both blocks. The grid is every combination of 1.08 V and 1.32 V with 0 C and 85 C at tt, ss and ff, and the samples are 40 fixed-seed mismatch samples at each corner's own supply and temperature.
+The figures in this section come from ``signoff run signoff/tcam.toml`` at commit fd82e76, whose output is the report ``doc/reports/tcam_signoff.txt`` and whose table is ``doc/reports/tcam_spec_table.md``, unless a row names another run. Every figure is measured on the extracted netlists of both blocks. The grid is every combination of 1.08 V and 1.32 V with 0 C and 85 C at tt, ss and ff, and the samples are 40 fixed-seed mismatch samples at each corner's own supply and temperature.
 
 Both blocks pass DRC on the kit's full deck with the density rules, LVS and extraction.
 
@@ -175,28 +175,36 @@ Both blocks pass DRC on the kit's full deck with the density rules, LVS and extr
      - 0
      - every sample
      - met
+   * - wrong_matches_fast_hot (0), 40 samples at ff, 1.08 V, 85 C
+     - 2
+     - samples 24 and 36, two k = 1 words each
+     - missed
+   * - wrong_matches_offset (0), ff, 1.32 V, 0 C
+     - 0
+     - word 3 fed 42 mV above the supply
+     - met
    * - t_search (1.5 ns), grid
-     - 1.529 ns
-     - ss, 1.08 V, 85 C (1.506 ns at 0 C, at most 1.371 ns elsewhere)
+     - 1.524 ns
+     - ss, 1.08 V, 85 C (1.500 ns at 0 C, at most 1.370 ns elsewhere)
      - missed
    * - t_search_mc (1.5 ns), samples
-     - 1.581 ns
-     - ss, sample 28, 32 of 40 samples at ss over the limit (tt at most 1.288 ns, ff 1.084 ns)
+     - 1.594 ns
+     - ss, sample 15, 31 of 40 samples at ss over the limit (tt at most 1.302 ns, ff 1.100 ns)
      - missed
    * - iml_ratio (0.75), grid
-     - 0.737
+     - 0.734
      - ss, 1.08 V, 0 C
      - met
    * - iml_ratio_mc (0.75), samples
-     - 0.814
-     - ss, sample 35, 10 of 40 samples at ss over the limit (tt at most 0.671, ff 0.673)
+     - 0.798
+     - ss, sample 10, 15 of 40 samples at ss over the limit (tt at most 0.640, ff 0.622)
      - missed
    * - energy_ratio (0.80), grid
-     - 1.009
-     - ff, 1.32 V, 85 C (0.897 at best, tt, 1.08 V, 0 C)
+     - 1.018
+     - ff, 1.32 V, 85 C (0.919 at best, tt, 1.08 V, 0 C)
      - missed
    * - standby (1 uA), tt
-     - 0.0138 uA
+     - 0.0142 uA
      - tt, the larger of the sinks on and off
      - met
    * - idle_current (10 uA), corners
@@ -216,9 +224,11 @@ Both blocks pass DRC on the kit's full deck with the density rules, LVS and extr
      - ss, 1.08 V, 85 C
      - met
 
+A k = 1 word whose SP comes close to the feedback onset keeps drawing its sources until the latch acts on MLOFF, and its FB keeps falling meanwhile. Two rows hold such words. The offset row feeds word 3, a k = 1 word, 42 mV above the supply at ff, 1.32 V, 0 C, which puts its SP at about 520 mV when MLOFF rises, 72 mV below the onset, and reads no wrong output. The fast-hot row runs 40 samples at ff, 1.08 V, 85 C, where the k = 1 lines come closest to the onset. In samples 24 and 36 two k = 1 words each read right when MLOFF rises and as matches before EN falls. Their lines come within 29 and 15 mV of the onset by MLOFF. The waveforms of the two samples, rerun from the sign-off's decks, show their FB already down to between 0.68 and 0.87 V when MLOFF rises and still falling when the latch grounds SP about 250 ps later, after which each word's keeper completes the wrong decision.
+
 The sense time is the slowest at ss and 1.08 V, where the MLSA's output inverter, with a PMOS of 0.3 um, drives MLSO and MLOFF slowly. The design review's finding 26 describes the wiring that the block uses to lighten that load, and the rows that stay missed. The energy row is out of reach, as the MLSA design study found beside the drawn array. The idle row counts the bank's steady currents, the 20 uA that the reference pins draw and the replica's feed, which flow whenever PD is low. The sources themselves are off between searches, so the block idles at its bias current and not at the 90 uA of sources left on. Hold PD high between bursts of searches if the idle current matters, and wait out the hold-off after PD falls.
 
-The search bench also fails a run in which SP of a k = 16 word or of the dummy word rises above 300 mV in the first 200 ps, or VBIAS moves by more than 5 mV during the search. No run of the sign-off does. SP peaks at 40.4 mV and VBIAS moves by at most 2.86 mV.
+The search bench also fails a run in which SP of a k = 16 word or of the dummy word rises above 300 mV in the first 200 ps, or VBIAS moves by more than 5 mV during the search. No run of the sign-off does. SP peaks at 40.4 mV and VBIAS moves by at most 2.87 mV.
 
 Every missed row is listed in ``signoff/pending`` with its figure.
 

@@ -81,26 +81,26 @@ The shortest bench of the TCAM core block is its search bench. ``make crossings`
      - Onset less SP of the k = 1 lines
    * - slow-cold, no mismatch
      - 0
-     - 1.506 ns
-     - 0.737
-     - 569 mV
+     - 1.500 ns
+     - 0.734
+     - 568 mV
    * - slow-cold, samples
      - 0
-     - 1.559 ns, 25 of 40 over
-     - 0.832, 18 of 40 over
-     - 412 mV
+     - 1.576 ns, 23 of 40 over
+     - 0.809, 21 of 40 over
+     - 313 mV
    * - fast-hot, no mismatch
      - 0
      - 1.139 ns
      - 0.519
      - 244 mV
    * - fast-hot, samples
-     - 2, in 5 of 40 samples
-     - 1.187 ns
-     - 0.626
-     - 64 mV
+     - 2, in 2 of 40 samples
+     - 1.203 ns
+     - 0.591
+     - 15 mV
 
-The block misses rows at both crossings. Slow and cold, it is too slow and its current ratio too high, as at the slow corner of the list, since the MLSA's output inverter drives MLSO and MLOFF slowly at low supply (the core block guide, Results). Fast and hot, five samples read one or two k = 1 words as matches. In each, SP of a k = 1 line rises to 431 to 464 mV, within 64 to 102 mV of the feedback onset, which is the replica mismatch of the design review's finding 19. Beside the drawn array the study kept 136 mV there. Neither miss is mended. Both stay listed in ``signoff/pending`` under ``glomatch:study:corner_crossings``, and neither point is a row of the sign-off.
+The block misses rows at both crossings. Slow and cold, it is too slow and its current ratio too high, as at the slow corner of the list, since the MLSA's output inverter drives MLSO and MLOFF slowly at low supply (the core block guide, Results). This miss is not mended, and it stays listed in ``signoff/pending`` under ``glomatch:study:corner_crossings``. Fast and hot, samples 24 and 36 each read two k = 1 words as matches. Their k = 1 lines come within 29 and 15 mV of the feedback onset by the time MLOFF rises, which is the replica mismatch of the design review's finding 19. Beside the drawn array the study kept 136 mV there. The wrong matches at this crossing are the sign-off row ``wrong_matches_fast_hot``, which stays pending with this figure. The latch grounds every sense node one gate after MLOFF sets it, which holds the k = 1 words whose FB is still high when MLOFF rises, as the row ``wrong_matches_offset`` shows, but not these two (the core block guide, Results).
 
 MLSA study beside the drawn array
 ---------------------------------

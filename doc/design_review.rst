@@ -5,7 +5,7 @@ This table holds the eleven findings of the Design review of the glomatch
 plan, the four cases of a second design review of the glomatch
 architecture, findings 16 and 17 from the Design review's section Probe
 of the candidate, findings 18 to 22 from a fresh review of the chosen
-MLSA, and findings 23 to 25 from the benches of the drawn bias bank. For each one you find the failing case, its severity, the fix
+MLSA, findings 23 to 25 from the benches of the drawn bias bank, and findings 26 and 27 from the benches of the core block. For each one you find the failing case, its severity, the fix
 or the reason for none, and the test or run that covers it.
 
 A finding is high when it gives a wrong search result or when a specification
@@ -252,8 +252,8 @@ Findings
        (``samples_tt.txt``), a miss that is recorded in the pending row
        ``tcam:spec:iml_ratio_mc``. The rows on the extracted word rows
        run in the core block's search bench. The block meets
-       ``iml_ratio`` over the grid, at most 0.737, and misses
-       ``iml_ratio_mc`` at ss, up to 0.814 (the core block guide, Results),
+       ``iml_ratio`` over the grid, at most 0.734, and misses
+       ``iml_ratio_mc`` at ss, up to 0.798 (the core block guide, Results),
        which stays pending.
    * - 17, bias-line kick
      - In the probe, four words starting at once moved VBIAS by 4 to 11 mV
@@ -407,6 +407,12 @@ Findings
        (the core block guide, Results). The rows stay pending under
        ``tcam:spec:t_search``, ``tcam:spec:t_search_mc`` and
        ``tcam:spec:iml_ratio_mc``.
+
+   * - 27, a k = 1 word matches after MLOFF
+     - Sources and SP stayed live up to 343 ps after MLOFF at ff.
+     - high, a wrong match
+     - RST rises one gate after the latch sets.
+     - ``wrong_matches_offset``; ``wrong_matches_fast_hot`` stays pending.
 
 Points raised and not taken as faults
 -------------------------------------

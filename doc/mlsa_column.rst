@@ -23,8 +23,8 @@ Cells
      - 128.65
    * - ``srcoff_latch``
      - ``glomatch::srcoff_latch NAME -dir FOLDER``
-     - 11.15 by 9.49
-     - 105.81
+     - 13.19 by 9.49
+     - 125.17
 
 Each generator runs inside Magic with the kit's technology loaded, as the other generators of the library do, and ``make`` draws all three from ``layout/mlsa_af.tcl``, ``layout/mlsa_cr.tcl`` and ``layout/srcoff_latch.tcl``. Their schematics are ``cells/mlsa_af.spice``, ``cells/mlsa_cr.spice`` and ``cells/srcoff_latch.spice``. ``signoff run signoff/tcam.toml`` checks each in DRC, LVS and extraction. The area is sign-off's figure, which counts the substrate-tap implant that reaches 0.03 um past the MLSA cells' edges.
 
@@ -90,6 +90,8 @@ Every word row places the same MLSA cell unflipped, with its origin at the row's
 The word's VDDML n-well comes to 0.21 um from the left edge, so the bank keeps n-wells of other nets about 1.6 um back from its right edge. Inside the column the VDDSA well of one row lies 1.80 um from the VDDML well of the next, the kit's minimum.
 
 The latch sits under the column. Its ports all leave at its top edge on Metal2 stubs, and VSS and VDDSA also run as Metal1 rails along its bottom and top edges. Its n-well reaches its left, right and top edges, so the block leaves the n-well spacing to the search-line driver beside it.
+
+When a search starts, the latch drives SWOFF low and lets RST fall two gates later, so the resets let go only after the sources are on. When MLOFF rises, the latch is set and RST rises one gate later, before SWOFF opens the switches, so that ML, MLS and SP of every word are grounded while the sources are still on and no word keeps sensing after the dummy word has decided. Its last driver is a NAND of RSTB and SRCOFFB, whose SRCOFFB input reaches it on Metal4 at 7.00 um, a height that the block's foot leaves free over the flipped latch.
 
 .. list-table:: Top-edge stubs of ``srcoff_latch`` (um from the cell's origin)
    :header-rows: 1

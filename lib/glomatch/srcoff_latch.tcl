@@ -44,8 +44,8 @@ namespace eval glomatch::srcoff_latch {
     variable rst_pair {4 8 2}
 
     # NMOS width of the latch in um
-    # MLOFF sets the latch through one wide NMOS, against a PMOS that only SRCOFF turns off, so that
-    # SRCOFFB falls early on MLOFF's slow edge while MLOFF carries no more gate than before.
+    # MLOFF sets the latch through one wide NMOS and no PMOS, against a PMOS that only SRCOFF turns
+    # off, so that SRCOFFB falls early on MLOFF's slow edge while MLOFF drives a single gate.
     variable latch_nmos 1.50
 
     # Level of SRCOFFB's Metal4 run to the RST NAND in um
