@@ -226,7 +226,7 @@ Both blocks pass DRC on the kit's full deck with the density rules, LVS and extr
 
 A k = 1 word whose SP comes close to the feedback onset keeps drawing its sources until the latch acts on MLOFF, and its FB keeps falling meanwhile. Two rows hold such words. The offset row feeds word 3, a k = 1 word, 42 mV above the supply at ff, 1.32 V, 0 C, which puts its SP at about 520 mV when MLOFF rises, 72 mV below the onset, and reads no wrong output. The fast-hot row runs 40 samples at ff, 1.08 V, 85 C, where the k = 1 lines come closest to the onset. In samples 24 and 36 two k = 1 words each read right when MLOFF rises and as matches before EN falls. Their lines come within 29 and 15 mV of the onset by MLOFF. The waveforms of the two samples, rerun from the sign-off's decks, show their FB already down to between 0.68 and 0.87 V when MLOFF rises and still falling when the latch grounds SP about 250 ps later, after which each word's keeper completes the wrong decision.
 
-The sense time is the slowest at ss and 1.08 V, where the MLSA's output inverter, with a PMOS of 0.3 um, drives MLSO and MLOFF slowly. The design review's finding 26 describes the wiring that the block uses to lighten that load, and the rows that stay missed. The energy row is out of reach, as the MLSA design study found beside the drawn array. The idle row counts the bank's steady currents, the 20 uA that the reference pins draw and the replica's feed, which flow whenever PD is low. The sources themselves are off between searches, so the block idles at its bias current and not at the 90 uA of sources left on. Hold PD high between bursts of searches if the idle current matters, and wait out the hold-off after PD falls.
+The sense time is the slowest at ss and 1.08 V, where the MLSA's output inverter, with a PMOS of 0.3 um, drives MLSO and MLOFF slowly. The design review's finding 26 describes the wiring that the block uses to lighten that load, and the rows that stay missed. The energy row is out of reach, as the MLSA design study found beside the drawn array. The latch's set input is ratioed: its NMOS works against SRCOFF's PMOS until SRCOFF rises, and again while MLOFF stays high after EN falls. Both blocks draw that current from VDDSA, and it counts in the energy of each. The idle row counts the bank's steady currents, the 20 uA that the reference pins draw and the replica's feed, which flow whenever PD is low. The sources themselves are off between searches, so the block idles at its bias current and not at the 90 uA of sources left on. Hold PD high between bursts of searches if the idle current matters, and wait out the hold-off after PD falls.
 
 The search bench also fails a run in which SP of a k = 16 word or of the dummy word rises above 300 mV in the first 200 ps, or VBIAS moves by more than 5 mV during the search. No run of the sign-off does. SP peaks at 40.4 mV and VBIAS moves by at most 2.87 mV.
 
