@@ -992,10 +992,10 @@ test meter-7.2 {the block bench probes xdut and holds SP to 300 mV and VBIAS to 
     regexp -all -inline -line {^set\s+\S+\s*=.*$} $text
 } -result {{set probe_path = "xdut."} {set sp_peak_limit_mv = 300} {set vbias_kick_limit_mv = 5}}
 
-test meter-7.3 {the block's timing holds EN to 8 ns and runs 8.2 ns at a 40 ps cap} -body {
+test meter-7.3 {the block's timing raises EN 0.5 ns after SLEN is high, holds EN to 8 ns and runs 8.2 ns at a 40 ps cap} -body {
     set text [meter::slurp [file join $meter::root benches search_block_timing.inc]]
-    list [regexp -all -inline -line {^Ven .*$} $text] [regexp -all -inline -line {^\.csparam .*$} $text]
-} -result {{{Ven EN 0 PWL(0 0 300p 0 350p {vdd} 8n {vdd} 8.05n 0)}} {{.csparam search_stop=8.2n search_max_step=40p}}}
+    list [regexp -all -inline -line {^V(?:slen|en) .*$} $text] [regexp -all -inline -line {^\.csparam .*$} $text]
+} -result {{{Vslen SLEN 0 PWL(0 0 100p 0 150p {vdd})} {Ven EN 0 PWL(0 0 650p 0 700p {vdd} 8n {vdd} 8.05n 0)}} {{.csparam search_stop=8.2n search_max_step=40p}}}
 
 test meter-7.4 {both block decks run the shared body, with word 3 at the supply and 42 mV above it} -body {
     set found {}
@@ -1010,6 +1010,15 @@ test meter-7.5 {the block body feeds only word 3 through the offset} -body {
     set text [meter::slurp [file join $meter::root benches search_block.inc]]
     regexp -all -inline -line {^Vml\d\s.*ml3_offset.*$} $text
 } -result {{Vml3 VDDML3 0 {vdd+ml3_offset}}}
+
+test meter-7.6 {the block under test drives one sg13g2_inv_1 input from each output, on an uncounted supply} -body {
+    set text [meter::slurp [file join $meter::root benches tcam8x16_dut.inc]]
+    set loads {}
+    foreach {line input supply} [regexp -all -inline -line {^Xload\d\s+\S+\s+(\S+)\s+(\S+)\s+0\s+sg13g2_inv_1$} $text] {
+        lappend loads $input $supply
+    }
+    list $loads [regexp -all -inline -line {^Vload\s.*$} $text]
+} -result {{MLSO0 VDDLOAD MLSO1 VDDLOAD MLSO2 VDDLOAD MLSO3 VDDLOAD MLSO4 VDDLOAD MLSO5 VDDLOAD MLSO6 VDDLOAD MLSO7 VDDLOAD MLOFF VDDLOAD} {{Vload VDDLOAD 0 {vdd}}}}
 
 # Report and exit
 set failed $::tcltest::numTests(Failed)
