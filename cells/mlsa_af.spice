@@ -25,8 +25,8 @@ XM1 FB SP VSS VSS sg13_lv_nmos w=1u l=0.13u
 XM3 FB VBIAS VDDSA VDDSA sg13_lv_pmos w=0.15u l=2u
 
 * Decide with a low-threshold inverter
-XIP MLSO FB VDDSA VDDSA sg13_lv_pmos w=0.3u l=0.13u
-XIN MLSO FB VSS VSS sg13_lv_nmos w=1u l=0.13u
+XIP MLSO FB VDDSA VDDSA sg13_lv_pmos w=0.74u l=0.13u
+XIN MLSO FB VSS VSS sg13_lv_nmos w=1.5u l=0.13u
 
 * Hold a match after the sources shut
 XK1 FB MLSO K VSS sg13_lv_nmos w=0.3u l=0.13u

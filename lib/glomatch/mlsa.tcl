@@ -4,7 +4,7 @@ namespace eval glomatch::mlsa {
     # Device sizes: name, type, total width in um, length in um, fingers
     # M2, MSF, SF and MF may still change. M2 has room for eight fingers of up to 1 um, MF for ten
     # of up to 0.5 um in an even count, and MSF and SF together for about 1.2 um more row in fingers
-    # of up to 1 um; check_room stops a drawing that leaves this room.
+    # of up to 1 um; IP's fingers fit up to 0.39 um, and check_room stops a drawing that leaves this room.
     variable devices {
         MSB pmos 2    0.13 2
         MSF pmos 6    0.13 6
@@ -13,8 +13,8 @@ namespace eval glomatch::mlsa {
         M2  nmos 3    0.13 3
         M1  nmos 1    0.13 2
         M3  pmos 0.15 2    1
-        IP  pmos 0.3  0.13 1
-        IN  nmos 1    0.13 2
+        IP  pmos 0.74 0.13 2
+        IN  nmos 1.5  0.13 2
         K1  nmos 0.3  0.13 1
         K2  nmos 0.3  0.13 1
         R1  nmos 0.6  0.13 1
@@ -481,8 +481,8 @@ proc glomatch::mlsa::place_devices {kind draw} {
     transistor IP [expr {[track EN] + 0.72}] $sense -pad left -draw [drawn IP $on]
     transistor MF [expr {[track VFB] + 0.24}] $feed -pad left -draw [drawn MF $on]
 
-    # Place the logic at the bottom right
-    transistor M1 [expr {[device IP x1] + 1.28}] $bottom -pad left -draw [drawn M1 $on]
+    # Place the logic at the bottom right, just clear of the sense-supply well
+    transistor M1 [expr {[device IP x1] + 0.62}] $bottom -pad left -draw [drawn M1 $on]
     transistor IN [expr {[device M1 x1] + 0.48}] $bottom -pad left -draw [drawn IN $on]
 
     # Place the match-line supply row
@@ -529,6 +529,12 @@ proc glomatch::mlsa::check_room {} {
     }
     if {[device M2 pad_x] + 0.33 > [device M3 pad_x] - 0.15 + 1e-6} {
         glomatch::fail "M2 spans [format %.3f [device M2 x1]] um, which runs into the sense-supply well, use fewer or narrower fingers"
+    }
+
+    # Check IP's fingers under the FB bus
+    # IP's MLSO pickup rises from the top of its box, and its via needs the Metal1 spacing below the bus.
+    if {[device IP y1] + 0.36 > [lindex [dict get $buses feedback] 0] + 1e-6} {
+        glomatch::fail "IP fingers of [format %.3g [lindex [size IP] 1]] um bring its MLSO pickup within the Metal1 spacing of the FB bus, use fingers of at most 0.39 um"
     }
 
     # Check MF's fingers and its room before the logic
@@ -580,21 +586,25 @@ proc glomatch::mlsa::draw_supplies {kind} {
     rail top
 
     # Draw the sense-supply well and its tap
+    # Place the tap above M3's gate, under the VDDSA track, which leaves M2 its room on the left
+    # and lets the logic sit close to IP.
     set sense [dict get $rows sense]
-    set tap_x0 [expr {[device IP x1] + 0.28}]
+    set tap_x0 [expr {[track VDDSA] - 0.225}]
     set tap_x1 [expr {$tap_x0 + 0.45}]
-    set well_x1 [expr {max($tap_x1 + 0.24, [device MF x1] + 0.31)}]
-    tap $tap_x0 $sense $tap_x1 [expr {$sense + 0.30}]
+    set tap_y0 [expr {[device M3 y1] + 0.30}]
+    set tap_y1 [expr {$tap_y0 + 0.30}]
+    set well_x1 [expr {max([device IP x1], [device MF x1]) + 0.31}]
+    tap $tap_x0 $tap_y0 $tap_x1 $tap_y1
     paint nwell [expr {[device M3 x0] - 0.35}] [expr {$sense - 0.33}] $well_x1 [expr {[device MF y1] + 0.31}]
 
     # Join the sources and the tap to the VDDSA track
     lassign [dict get $buses sense_supply] bus_y0 bus_y1
-    paint metal1 [expr {$tap_x0 + 0.02}] $bus_y0 [expr {$tap_x1 - 0.02}] [expr {$sense + 0.28}]
-    bus sense_supply [strip M3 0] [expr {($tap_x0 + $tap_x1) / 2}]
+    bus sense_supply [strip M3 0] [lindex [ends IP even] 1]
     to_bus M3 0 sense_supply
     to_bus MP 1 sense_supply
-    to_bus IP 0 sense_supply
+    to_bus IP [parity IP even] sense_supply
     via1 [track VDDSA] [expr {($bus_y0 + $bus_y1) / 2}] x
+    via1 [track VDDSA] [expr {($tap_y0 + $tap_y1) / 2}]
 
     # Draw the match-line supply well and its tap
     set supply [dict get $rows supply]

@@ -277,6 +277,13 @@ test errors-2.3 {MSF and SF of 8 um each are rejected, naming both} -body {
     }
 } -result ok
 
+test errors-2.4 {IP in fingers of 0.4 um, just past its room, is rejected, naming IP} -body {
+    mlsa_layout::resized {IP {0.8 0.13 2}} {
+        parameters::reject resize_ip mlsa_check {} \
+            {IP fingers of 0.4 um bring its MLSO pickup within the Metal1 spacing of the FB bus}
+    }
+} -result ok
+
 # Cells
 
 foreach {cell command folder} $mlsa_layout::cells {
