@@ -219,7 +219,7 @@ Each bench's measurements sit in a shared control file in ``benches/``, and a me
 Results
 -------
 
-The grid is 1.08 V and 1.32 V with 0 C and 85 C at each process corner, and the samples are 40 fixed-seed mismatch samples at each corner.
+The figures come from the run of ``signoff run signoff/tcam.toml`` recorded in ``doc/reports/tcam_signoff.txt``. The grid is 1.08 V and 1.32 V with 0 C and 85 C at each process corner, and the samples are 40 fixed-seed mismatch samples at each corner.
 
 .. list-table:: Rows of the array
    :header-rows: 1
@@ -246,7 +246,7 @@ The grid is 1.08 V and 1.32 V with 0 C and 85 C at each process corner, and the 
      - 83.8 mV
      - ss, 1.08 V, 85 C
    * - match_line_cell_load (4.83 fF)
-     - 2.485 fF
+     - 2.491 fF
      - ff
 
 .. list-table:: Printed figures
@@ -262,13 +262,13 @@ The grid is 1.08 V and 1.32 V with 0 C and 85 C at each process corner, and the 
      - 290.0 mV
      - ss, 1.08 V, 0 C
    * - read margin over the samples
-     - 342.3 mV
+     - 342.5 mV
      - ss, sample 19
    * - write margin over the samples
-     - 255.0 mV
+     - 254.0 mV
      - ss, sample 12
    * - smallest bit-line split of a read in ``array``
-     - 122.6 mV
+     - 121.6 mV
      - ss
    * - SL rise, 10 to 90 %
      - 173.5 ps
@@ -293,22 +293,22 @@ The plan's design review estimated 2.4 to 2.9 fF of match-line load per cell fro
      - Dummy word (fF)
      - Dummy's extra load (fF)
    * - tt
-     - 39.60
-     - 2.475
-     - 69.00
-     - 29.40
+     - 39.63
+     - 2.477
+     - 69.04
+     - 29.41
    * - ss
-     - 39.27
+     - 39.26
      - 2.454
-     - 67.13
-     - 27.86
+     - 67.11
+     - 27.85
    * - ff
-     - 39.76
-     - 2.485
-     - 70.15
-     - 30.39
+     - 39.86
+     - 2.491
+     - 70.17
+     - 30.31
 
-The per-word figures are in ``doc/reports/tcam_bench_figures.txt``. The per-cell figure lies inside the design review's 2.4 to 2.9 fF and about half of the study's 4.83 fF. The difference from the study is mostly the wire. The match line is 2.76 um of Metal1 per cell, far from any parallel line, where the study assumed 4.5 um between two neighbours at minimum spacing. The devices also load the line less than in the study's schematic, because the extracted netlist carries the drawn junction areas with one ML contact shared by both search devices. Word 0 reads up to 0.4 % more than word 7. The same bench on the schematic shows 0.15 %, and the cause is not known. The dummy word carries 1.75 times a word's load. The MLSA design study re-sized the sense amplifier and the dummy word's load beside this extracted array (MLSA design study, Load of the drawn array).
+The per-word figures are in ``doc/reports/tcam_bench_figures.txt``. The per-cell figure lies inside the design review's 2.4 to 2.9 fF and about half of the study's 4.83 fF. The difference from the study is mostly the wire. The match line is 2.76 um of Metal1 per cell, far from any parallel line, where the study assumed 4.5 um between two neighbours at minimum spacing. The devices also load the line less than in the study's schematic, because the extracted netlist carries the drawn junction areas with one ML contact shared by both search devices. Word 0 reads up to 0.6 % more than word 7. The same bench on the schematic shows 0.15 %, and the cause is not known. The dummy word carries 1.75 times a word's load. The MLSA design study re-sized the sense amplifier and the dummy word's load beside this extracted array (MLSA design study, Load of the drawn array).
 
 Other wire loads
 ----------------

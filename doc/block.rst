@@ -63,14 +63,14 @@ The tiling abuts the parts and draws only the wires between them.
 - Metal1 jumpers join the column's VSS rails to the bank's guard ring at every row boundary. A Metal3 bus in the top band joins the column's VSS track and every array column's VSS track.
 - Metal3 plates over the bank's decoupling, one in each row between the MLSO and VDDML lanes, are tied to VSS at the ring.
 
+MLSO and MLOFF run on Metal5, which holds nothing else over the bank and the column, so that the MLSA's output inverter drives little wire inside the block.
+
 Fill
 ----
 
 The block is a finished tile. ``glomatch::block::fill`` flattens a copy of the block, runs Magic's ``patternfill`` output style of the kit over it and writes the fill as its own GDS file, which the cell ``tcam8x16_fill`` stands for in the block. The block's GDS therefore carries the fill unchanged, while extraction sees none of it. The widened Metal1 strips of the bank's decoupling rows and the VSS plates bring Metal1 and Metal3 to the kit's global density of 35 %, and the reference bank carries about the active bank's whole decoupling area on VBIAS, which brings its diffusion to 35 %.
 
 Extraction leaves the fill out, so the extracted netlists carry no capacitance to it.
-
-The MLSA's output inverter is small, with a PMOS of 0.3 um, so the block keeps its outputs' wires light. MLSO and MLOFF run on Metal5, which holds nothing else over the bank and the column. On Metal3 across the bank and on a Metal2 track down the column, MLOFF rose in 1.07 ns (10 to 90 %) at ss, 1.08 V, 0 C, and the dummy word trailed the slowest matching word by 570 ps, which took the current ratio to 0.92. On Metal5 the dummy trails by 247 ps and the ratio reads 0.737 at that point, and MLSO's wiring falls from 7.9 fF to 5.5 fF, which takes 46 ps off t_ml0 there. These figures come from single runs of the search bench at that point during the layout work.
 
 Pins
 ----
@@ -146,7 +146,7 @@ Operation
 
 A bias generator draws 5 uA out of IBIAS and 15 uA out of IFB. With PD low, the bank holds VBIAS, VFB and VRES, and each word's MB sources 20 uA while its switches are closed. A search then runs as follows.
 
-1. Apply KEY and raise SLEN, with EN low. The resets hold every ML and SP at VSS.
+1. Apply KEY and raise SLEN at least 0.5 ns before EN, with EN low. The resets hold every ML and SP at VSS.
 2. Raise EN. Every word's sources switch on and the lines charge. A matching line rises, its MLSA feeds it I_FB and its MLSO rises.
 3. The dummy word decides last and raises MLOFF. The latch then raises RST, which grounds every ML, MLS and SP, and next shuts the sources of all nine words. Each word's keeper holds its MLSO.
 4. Sample MLSO0 to MLSO7 after MLOFF, then lower EN and SLEN. MLSO falls and the lines reset.
@@ -156,7 +156,7 @@ Keep to the operating rules of the MLSA column and the bias bank. EN stays low w
 Results
 -------
 
-The figures in this section come from ``signoff run signoff/tcam.toml`` at commit fd82e76, whose output is the report ``doc/reports/tcam_signoff.txt`` and whose table is ``doc/reports/tcam_spec_table.md``, unless a row names another run. Every figure is measured on the extracted netlists of both blocks. The grid is every combination of 1.08 V and 1.32 V with 0 C and 85 C at tt, ss and ff, and the samples are 40 fixed-seed mismatch samples at each corner's own supply and temperature.
+The figures in this section come from ``signoff run signoff/tcam.toml`` at commit 7d31fcd, whose output is the report ``doc/reports/tcam_signoff.txt`` and whose table is ``doc/reports/tcam_spec_table.md``, unless a row names another run. Every figure is measured on the extracted netlists of both blocks, with each of MLSO0 to MLSO7 and MLOFF driving one sg13g2_inv_1 input, and the figures hold under that load. The search bench raises SLEN 0.5 ns before EN. The grid is every combination of 1.08 V and 1.32 V with 0 C and 85 C at tt, ss and ff, and the samples are 40 fixed-seed mismatch samples at each corner's own supply and temperature.
 
 Both blocks pass DRC on the kit's full deck with the density rules, LVS and extraction.
 
@@ -176,35 +176,35 @@ Both blocks pass DRC on the kit's full deck with the density rules, LVS and extr
      - every sample
      - met
    * - wrong_matches_fast_hot (0), 40 samples at ff, 1.08 V, 85 C
-     - 2
-     - samples 24 and 36, two k = 1 words each
-     - missed
+     - 0
+     - every sample
+     - met
    * - wrong_matches_offset (0), ff, 1.32 V, 0 C
      - 0
      - word 3 fed 42 mV above the supply
      - met
    * - t_search (1.5 ns), grid
-     - 1.524 ns
-     - ss, 1.08 V, 85 C (1.500 ns at 0 C, at most 1.370 ns elsewhere)
-     - missed
+     - 1.485 ns
+     - ss, 1.08 V, 85 C (1.458 ns at 0 C, at most 1.344 ns elsewhere)
+     - met
    * - t_search_mc (1.5 ns), samples
-     - 1.594 ns
-     - ss, sample 15, 31 of 40 samples at ss over the limit (tt at most 1.302 ns, ff 1.100 ns)
+     - 1.593 ns
+     - ss, sample 20, 17 of 40 samples at ss over the limit (tt at most 1.313 ns, ff 1.118 ns)
      - missed
    * - iml_ratio (0.75), grid
-     - 0.734
+     - 0.728
      - ss, 1.08 V, 0 C
      - met
    * - iml_ratio_mc (0.75), samples
-     - 0.798
-     - ss, sample 10, 15 of 40 samples at ss over the limit (tt at most 0.640, ff 0.622)
+     - 0.783
+     - ss, sample 20, 6 of 40 samples at ss over the limit (tt at most 0.715, ff 0.710)
      - missed
    * - energy_ratio (0.80), grid
-     - 1.018
-     - ff, 1.32 V, 85 C (0.919 at best, tt, 1.08 V, 0 C)
+     - 1.002
+     - ff, 1.32 V, 85 C (0.915 at best, tt, 1.08 V, 0 C)
      - missed
    * - standby (1 uA), tt
-     - 0.0142 uA
+     - 0.0146 uA
      - tt, the larger of the sinks on and off
      - met
    * - idle_current (10 uA), corners
@@ -224,11 +224,11 @@ Both blocks pass DRC on the kit's full deck with the density rules, LVS and extr
      - ss, 1.08 V, 85 C
      - met
 
-A k = 1 word whose SP comes close to the feedback onset keeps drawing its sources until the latch acts on MLOFF, and its FB keeps falling meanwhile. Two rows hold such words. The offset row feeds word 3, a k = 1 word, 42 mV above the supply at ff, 1.32 V, 0 C, which puts its SP at about 520 mV when MLOFF rises, 72 mV below the onset, and reads no wrong output. The fast-hot row runs 40 samples at ff, 1.08 V, 85 C, where the k = 1 lines come closest to the onset. In samples 24 and 36 two k = 1 words each read right when MLOFF rises and as matches before EN falls. Their lines come within 29 and 15 mV of the onset by MLOFF. The waveforms of the two samples, rerun from the sign-off's decks, show their FB already down to between 0.68 and 0.87 V when MLOFF rises and still falling when the latch grounds SP about 250 ps later, after which each word's keeper completes the wrong decision.
+A k = 1 word whose SP comes close to the feedback onset keeps drawing its sources until the latch acts on MLOFF, and its FB keeps falling meanwhile. Two rows hold such words. The offset row feeds word 3, a k = 1 word, 42 mV above the supply at ff, 1.32 V, 0 C, which puts its SP at 523 mV when MLOFF rises, 77 mV below the onset, and reads no wrong output. The fast-hot row runs 40 samples at ff, 1.08 V, 85 C, where the k = 1 lines come closest to the onset, and reads no wrong output. Its closest k = 1 line stays 103 mV below the onset when MLOFF rises (sample 39).
 
-The sense time is the slowest at ss and 1.08 V, where the MLSA's output inverter, with a PMOS of 0.3 um, drives MLSO and MLOFF slowly. The design review's finding 26 describes the wiring that the block uses to lighten that load, and the rows that stay missed. The energy row is out of reach, as the MLSA design study found beside the drawn array. The latch's set input is ratioed: its NMOS works against SRCOFF's PMOS until SRCOFF rises, and again while MLOFF stays high after EN falls. Both blocks draw that current from VDDSA, and it counts in the energy of each. The idle row counts the bank's steady currents, the 20 uA that the reference pins draw and the replica's feed, which flow whenever PD is low. The sources themselves are off between searches, so the block idles at its bias current and not at the 90 uA of sources left on. Hold PD high between bursts of searches if the idle current matters, and wait out the hold-off after PD falls.
+The sense time is the slowest at ss and 1.08 V, where the MLSA's output inverter, with a PMOS of 0.74 um and an NMOS of 1.5 um, drives MLSO and MLOFF and their load. There the grid meets the limit by 15 ps, and 17 of the 40 samples miss it. Samples in which the dummy word trails the slowest matching word by longer keep the mismatching lines on I_BIAS for longer, and 6 of the 40 at ss read a current ratio above 0.75. The energy row is out of reach, as the MLSA design study found beside the drawn array. The latch's set input is ratioed: its NMOS works against SRCOFF's PMOS until SRCOFF rises, and again while MLOFF stays high after EN falls. Both blocks draw that current from VDDSA, and it counts in the energy of each. The idle row counts the bank's steady currents, the 20 uA that the reference pins draw and the replica's feed, which flow whenever PD is low. The sources themselves are off between searches, so the block idles at its bias current and not at the 90 uA of sources left on. Hold PD high between bursts of searches if the idle current matters, and wait out the hold-off after PD falls.
 
-The search bench also fails a run in which SP of a k = 16 word or of the dummy word rises above 300 mV in the first 200 ps, or VBIAS moves by more than 5 mV during the search. No run of the sign-off does. SP peaks at 40.4 mV and VBIAS moves by at most 2.87 mV.
+The search bench also fails a run in which SP of a k = 16 word or of the dummy word rises above 300 mV in the first 200 ps, or VBIAS moves by more than 5 mV during the search. No run of the sign-off does. SP peaks at 23.1 mV and VBIAS moves by at most 2.84 mV.
 
 Every missed row is listed in ``signoff/pending`` with its figure.
 
@@ -261,9 +261,9 @@ Faults
    * - m2_widened
      - M2 of every active MLSA 8 um wide in eight fingers
      - spec:t_search
-     - not counted, since t_search fails without the fault too
+     - caught, t_search reads up to 1.800 ns
 
-The patches change the MLSA's device table and its schematic alike, so both faulty blocks pass DRC and LVS, and only the rows can catch them. ``signoff/pending`` lists m2_widened until the block meets t_search.
+The patches change the MLSA's device table and its schematic alike, so both faulty blocks pass DRC and LVS, and only the rows can catch them.
 
 Cost
 ----

@@ -81,26 +81,26 @@ The shortest bench of the TCAM core block is its search bench. ``make crossings`
      - Onset less SP of the k = 1 lines
    * - slow-cold, no mismatch
      - 0
-     - 1.500 ns
-     - 0.734
-     - 568 mV
+     - 1.458 ns
+     - 0.728
+     - 574 mV
    * - slow-cold, samples
      - 0
-     - 1.576 ns, 23 of 40 over
-     - 0.809, 21 of 40 over
-     - 313 mV
+     - 1.570 ns, 5 of 40 over
+     - 0.814, 21 of 40 over
+     - 441 mV
    * - fast-hot, no mismatch
      - 0
-     - 1.139 ns
-     - 0.519
-     - 244 mV
+     - 1.118 ns
+     - 0.546
+     - 254 mV
    * - fast-hot, samples
-     - 2, in 2 of 40 samples
-     - 1.203 ns
-     - 0.591
-     - 15 mV
+     - 0
+     - 1.213 ns
+     - 0.676
+     - 103 mV
 
-The block misses rows at both crossings. Slow and cold, it is too slow and its current ratio too high, as at the slow corner of the list, since the MLSA's output inverter drives MLSO and MLOFF slowly at low supply (the core block guide, Results). This miss is not mended, and it stays listed in ``signoff/pending`` under ``glomatch:study:corner_crossings``. Fast and hot, samples 24 and 36 each read two k = 1 words as matches. Their k = 1 lines come within 29 and 15 mV of the feedback onset by the time MLOFF rises, which is the replica mismatch of the design review's finding 19. Beside the drawn array the study kept 136 mV there. The wrong matches at this crossing are the sign-off row ``wrong_matches_fast_hot``, which stays pending with this figure. The latch grounds every sense node one gate after MLOFF sets it, which holds the k = 1 words whose FB is still high when MLOFF rises, as the row ``wrong_matches_offset`` shows, but not these two (the core block guide, Results).
+The block meets every row without mismatch at both crossings. Slow and cold, samples miss the sense time and the current ratio, as at the slow corner of the list, where samples whose dummy word trails the slowest matching word by longer keep the mismatching lines on I_BIAS for longer (the core block guide, Results). This miss is not mended, and it stays listed in ``signoff/pending`` under ``glomatch:study:corner_crossings``. Fast and hot, no sample reads a wrong word, and the closest k = 1 line stays 103 mV below the feedback onset when MLOFF rises. Beside the drawn array the study kept 136 mV there. The sign-off row ``wrong_matches_fast_hot`` holds this crossing.
 
 MLSA study beside the drawn array
 ---------------------------------

@@ -5,7 +5,7 @@ This table holds the eleven findings of the Design review of the glomatch
 plan, the four cases of a second design review of the glomatch
 architecture, findings 16 and 17 from the Design review's section Probe
 of the candidate, findings 18 to 22 from a fresh review of the chosen
-MLSA, findings 23 to 25 from the benches of the drawn bias bank, and findings 26 and 27 from the benches of the core block. For each one you find the failing case, its severity, the fix
+MLSA, findings 23 to 25 from the benches of the drawn bias bank, and findings 26 to 28 from the benches of the core block. For each one you find the failing case, its severity, the fix
 or the reason for none, and the test or run that covers it.
 
 A finding is high when it gives a wrong search result or when a specification
@@ -119,8 +119,9 @@ Findings
      - The study's search and energy benches over the full V and T grid at
        each corner, 1.32 V and 0 C included, with M2 on VRES from the
        replica: t_ml0 at most 1.410 ns and the energy ratio at most
-       0.719 (ff, 1.32 V, 85 C). The rows on the extracted block stay pending under
-       ``tcam:spec:t_search`` and ``tcam:spec:energy_ratio``.
+       0.719 (ff, 1.32 V, 85 C). On the extracted block ``t_search`` is
+       met, and ``energy_ratio`` stays pending under
+       ``tcam:spec:energy_ratio`` (the core block guide, Results).
    * - 7, late feedback
      - I_FB switched on with the same FB edge that flipped MLSO, so the
        feedback acted only after the decision. A current ratio taken on VDDML
@@ -133,8 +134,8 @@ Findings
        of 40 samples at tt, recorded in the pending row ``tcam:spec:iml_ratio_mc``.
        The meter test
        ``tests/search_meter.test`` includes a word whose VDDML current differs
-       from its RS current, which the figure must not see. The rows on the
-       extracted block stay pending under ``tcam:spec:iml_ratio`` and
+       from its RS current, which the figure must not see. On the extracted
+       block ``iml_ratio`` is met, and ``iml_ratio_mc`` stays pending under
        ``tcam:spec:iml_ratio_mc``.
    * - 8, ibias bench measured leakage
      - The DC bench kept EN high, so the dummy raised MLOFF and shut every
@@ -148,8 +149,8 @@ Findings
        spread of at most 0.0155 over 40 samples at tt.
        ``tests/ibias_meter.test`` makes MLOFF or SRCOFF
        rise in the window, as a dummy left at VDD would, and the bench must
-       fail. The rows on the extracted block stay pending under
-       ``tcam:spec:ibias_spread`` and ``tcam:spec:ibias_spread_mc``.
+       fail. On the extracted block ``ibias_spread`` and
+       ``ibias_spread_mc`` are met.
    * - 9, M2 fault cannot fail as written
      - A wider M2 lowers SP of a mismatching line, so no width makes that line
        read as a match. The planted fault escaped, or counted as caught only
@@ -161,10 +162,10 @@ Findings
      - The study's M2 sweep (``make m2_sweep``): at a third of the width and
        three times the length, 2 wrong MLSO samples at tt, and at four times
        the width every output right and t_ml0 1.80 ns. The search bench
-       stops with exit 1 when MLOFF never rises. The planted faults on the
-       block stay pending under ``glomatch:fault:m2_resistive``,
-       ``glomatch:fault:m2_widened`` and
-       ``glomatch:fault:m2_widened_ml1_match``.
+       stops with exit 1 when MLOFF never rises. On the block, m2_resistive
+       fails ``wrong_matches`` and m2_widened fails ``t_search`` (the core
+       block guide, Faults), and the fault as first worded stays pending
+       under ``glomatch:fault:m2_widened_ml1_match``.
    * - 10, CI budget
      - The search run was budgeted below the measured time of a synthetic
        array, and several benches ran long or sequential transients. By the
@@ -252,8 +253,8 @@ Findings
        (``samples_tt.txt``), a miss that is recorded in the pending row
        ``tcam:spec:iml_ratio_mc``. The rows on the extracted word rows
        run in the core block's search bench. The block meets
-       ``iml_ratio`` over the grid, at most 0.734, and misses
-       ``iml_ratio_mc`` at ss, up to 0.798 (the core block guide, Results),
+       ``iml_ratio`` over the grid, at most 0.728, and misses
+       ``iml_ratio_mc`` at ss, up to 0.783 (the core block guide, Results),
        which stays pending.
    * - 17, bias-line kick
      - In the probe, four words starting at once moved VBIAS by 4 to 11 mV
@@ -401,18 +402,24 @@ Findings
      - high, two specification rows are missed
      - MLOFF and MLSO run on Metal5. The ratio then reads 0.737 and the lag
        247 ps at that point, and t_ml0 falls from 1.552 to 1.506 ns. The
-       sense time at ss, 1.08 V stays over 1.5 ns, and a wider output
-       inverter does not fit the MLSA as drawn.
+       wider output inverter of finding 28 meets the sense time over the
+       grid.
      - The block's ``search`` bench in ``signoff run signoff/tcam.toml``
        (the core block guide, Results). The rows stay pending under
-       ``tcam:spec:t_search``, ``tcam:spec:t_search_mc`` and
-       ``tcam:spec:iml_ratio_mc``.
+       ``tcam:spec:t_search_mc`` and ``tcam:spec:iml_ratio_mc``.
 
    * - 27, a k = 1 word matches after MLOFF
      - Sources and SP stayed live up to 343 ps after MLOFF at ff.
      - high, a wrong match
      - RST rises one gate after the latch sets.
-     - ``wrong_matches_offset``; ``wrong_matches_fast_hot`` stays pending.
+     - ``wrong_matches_offset`` and ``wrong_matches_fast_hot``.
+
+   * - 28, a gate on MLSO and MLOFF
+     - One sg13g2_inv_1 input on each output raised I_ML1/I_ML0 to 0.765
+       at ss, 1.08 V, 0 C.
+     - high, a row is missed
+     - The output inverter is 0.74/1.5 um.
+     - The ``search`` bench, which loads them.
 
 Points raised and not taken as faults
 -------------------------------------

@@ -1,18 +1,18 @@
-Specification table that 'signoff run signoff/tcam.toml' wrote to build/signoff/tcam/spec/table.md at commit fd82e76, copied unchanged below this line.
+Specification table that 'signoff run signoff/tcam.toml' wrote to build/signoff/tcam/spec/table.md at commit 7d31fcd, copied unchanged below this line.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | wrong MLSO values over a pattern set covering k = 0, 1, 2 and 16 | at most 0 | 0 |  | tt temp=0 vdd=1.08 | 0 | 0 | met |
 | the same, over 40 fixed-seed mismatch samples at each corner | at most 0 | 0 |  | tt sample 1 | 0 | 0 | met |
-| enable to MLSO of a matching word (ML0) | at most 1.5 | 1.5242 | ns | ss temp=85 vdd=1.08 | 1.0346 | 1.5242 | missed |
-| the same, over mismatch samples | at most 1.5 | 1.5943 | ns | ss sample 15 | 0.94641 | 1.5943 | missed |
-| sensing energy per word at k = 1 over that of the conventional CR-MLSA at the same sense time | at most 0.8 | 1.018 |  | ff temp=85 vdd=1.32 | 0.91882 | 1.018 | missed |
-| stretch goal for the same ratio | at most 0.6 | 0.96599 |  | ss | 0.94538 | 0.96599 | missed (stretch) |
-| mean I_ML1 over mean I_ML0 over the sensing window | at most 0.75 | 0.7344 |  | ss temp=0 vdd=1.08 | 0.46507 | 0.7344 | met |
-| the same, over mismatch samples | at most 0.75 | 0.79769 |  | ss sample 10 | 0.39312 | 0.79769 | missed |
+| enable to MLSO of a matching word (ML0) | at most 1.5 | 1.4848 | ns | ss temp=85 vdd=1.08 | 1.0187 | 1.4848 | met |
+| the same, over mismatch samples | at most 1.5 | 1.5934 | ns | ss sample 20 | 0.9552 | 1.5934 | missed |
+| sensing energy per word at k = 1 over that of the conventional CR-MLSA at the same sense time | at most 0.8 | 1.0021 |  | ff temp=85 vdd=1.32 | 0.91463 | 1.0021 | missed |
+| stretch goal for the same ratio | at most 0.6 | 0.95693 |  | ss | 0.94009 | 0.95693 | missed (stretch) |
+| mean I_ML1 over mean I_ML0 over the sensing window | at most 0.75 | 0.7281 |  | ss temp=0 vdd=1.08 | 0.49408 | 0.7281 | met |
+| the same, over mismatch samples | at most 0.75 | 0.7827 |  | ss sample 20 | 0.42546 | 0.7827 | missed |
 | sigma over mean of I_BIAS across the eight words | at most 0.03 | 5.5293e-15 |  | tt temp=0 vdd=1.32 | 0 | 5.5293e-15 | met |
 | the same, over mismatch samples | at most 0.03 | 0.019491 |  | ff sample 27 | 0.004902 | 0.019491 | met |
-| block supply current in standby | at most 1 | 0.014225 | uA | tt | 0.014225 | 0.014225 | met |
+| block supply current in standby | at most 1 | 0.014592 | uA | tt | 0.014592 | 0.014592 | met |
 | transistor-level write, read and search pattern test through the search controller | at most 0 |  |  |  |  |  | not measured |
 | match vectors where the behavioural Verilog model and the transistor run disagree | at most 0 |  |  |  |  |  | not measured |
 | area of the active-feedback MLSA cell | at most 30 | 128.65 | um2 | the bounding box of mlsa_af | 128.65 | 128.65 | missed (stretch) |
@@ -30,13 +30,13 @@ Specification table that 'signoff run signoff/tcam.toml' wrote to build/signoff/
 | printed only: the dummy word's match line less the largest word, with the far-end load | no limit | 29.413 | fF | tt | 27.852 | 30.314 | measured (stretch) |
 | printed only: slowest 10 to 90 % rise of SL and SLB of columns 0 and 15 | no limit | 114.73 | ps | tt | 80.144 | 173.5 | measured (stretch) |
 | printed only: slowest 90 to 10 % fall of SL and SLB of columns 0 and 15 | no limit | 114.25 | ps | tt | 81.588 | 179.94 | measured (stretch) |
-| the project's own row: largest move of VBIAS, VFB or VRES within 300 ps of nine source switches closing at once, every line matching; a larger kick changes every word's current at the start of a search | at most 5 | 4.2723 | mV | ss temp=85 vdd=1.32 | 3.1601 | 4.2723 | met |
-| the project's own row: largest move of VBIAS over the 1.5 ns after the switches close, every line matching; VBIAS sets every word's I_BIAS for the whole search | at most 5 | 3.8867 | mV | tt temp=85 vdd=1.32 | 3.3475 | 3.8867 | met |
-| printed only: largest move of VFB over the 1.5 ns after the switches close, as the matching lines rise | no limit | 8.9001 | mV | tt temp=0 vdd=1.08 | 6.3555 | 11.306 | measured (stretch) |
-| printed only: largest move of VRES over the 1.5 ns after the switches close, as the matching lines rise | no limit | 5.2933 | mV | tt temp=0 vdd=1.08 | 3.3398 | 7.1873 | measured (stretch) |
+| the project's own row: largest move of VBIAS, VFB or VRES within 300 ps of nine source switches closing at once, every line matching; a larger kick changes every word's current at the start of a search | at most 5 | 4.2717 | mV | ss temp=85 vdd=1.32 | 3.1598 | 4.2717 | met |
+| the project's own row: largest move of VBIAS over the 1.5 ns after the switches close, every line matching; VBIAS sets every word's I_BIAS for the whole search | at most 5 | 3.9944 | mV | tt temp=85 vdd=1.32 | 3.3594 | 3.9944 | met |
+| printed only: largest move of VFB over the 1.5 ns after the switches close, as the matching lines rise | no limit | 8.8081 | mV | tt temp=0 vdd=1.08 | 6.2594 | 11.274 | measured (stretch) |
+| printed only: largest move of VRES over the 1.5 ns after the switches close, as the matching lines rise | no limit | 5.2802 | mV | tt temp=0 vdd=1.08 | 3.3957 | 7.1387 | measured (stretch) |
 | the project's own row: cycles of a 1 ns clock from PD falling until VBIAS, VFB and VRES stay within 1 % of their final values; the search controller counts its hold-off in 12 bits | at most 4095 | 2182 |  | ss temp=85 vdd=1.08 | 1532 | 2182 | met |
 | the project's own row: supply current of the bank with PD high, the larger of the reference sinks on and off, against the whole block's standby budget | at most 1 | 0.00066034 | uA | tt | 0.00066034 | 0.00066034 | met |
-| the project's own row: block supply current with PD low and EN low between searches, leakage only; sources left on draw about 90 uA | at most 10 | 46.351 | uA | ss | 44.596 | 46.351 | missed |
+| the project's own row: block supply current with PD low and EN low between searches, leakage only; sources left on draw about 90 uA | at most 10 | 46.351 | uA | ss | 44.598 | 46.351 | missed |
 | the project's own row: searches of mismatching words right after the controller's hold-off from PD falling that report a match | at most 0 | 0 |  | tt | 0 | 0 | met |
 | the project's own row: wrong MLSO values of the search bench at ff, 1.32 V, 0 C with word 3, a k = 1 word, fed 42 mV above the supply, which puts its SP at about 530 mV when MLOFF rises, near the onset of a mismatch sample that turns into a match after MLOFF | at most 0 | 0 |  | ff | 0 | 0 | met |
-| the project's own row: wrong MLSO values over 40 fixed-seed mismatch samples at ff, 1.08 V, 85 C, sampled 200 ps after MLOFF and again before EN falls | at most 0 | 2 |  | ff temp=85 vdd=1.08 sample 24 | 0 | 2 | missed |
+| the project's own row: wrong MLSO values over 40 fixed-seed mismatch samples at ff, 1.08 V, 85 C, sampled 200 ps after MLOFF and again before EN falls | at most 0 | 0 |  | ff temp=85 vdd=1.08 sample 1 | 0 | 0 | met |
