@@ -4,7 +4,8 @@ namespace eval glomatch::mlsa {
     # Device sizes: name, type, total width in um, length in um, fingers
     # M2, MSF, SF and MF may still change. M2 has room for eight fingers of up to 1 um, MF for ten
     # of up to 0.5 um in an even count, and MSF and SF together for about 1.2 um more row in fingers
-    # of up to 1 um; IP's fingers fit up to 0.39 um, and check_room stops a drawing that leaves this room.
+    # of up to 1 um. IP's fingers fit up to 0.39 um, and IP has room for two of them before IN
+    # reaches the array's n-well. check_room stops a drawing that leaves this room.
     variable devices {
         MSB pmos 2    0.13 2
         MSF pmos 6    0.13 6
@@ -535,6 +536,11 @@ proc glomatch::mlsa::check_room {} {
     # IP's MLSO pickup rises from the top of its box, and its via needs the Metal1 spacing below the bus.
     if {[device IP y1] + 0.36 > [lindex [dict get $buses feedback] 0] + 1e-6} {
         glomatch::fail "IP fingers of [format %.3g [lindex [size IP] 1]] um bring its MLSO pickup within the Metal1 spacing of the FB bus, use fingers of at most 0.39 um"
+    }
+
+    # Check the logic against the array's n-well at the right edge
+    if {[device IN x1] + 0.55 > $width + 1e-6} {
+        glomatch::fail "IP and the logic push IN to [format %.3f [device IN x1]] um, within 0.55 um of the array's n-well, use fewer IP fingers"
     }
 
     # Check MF's fingers and its room before the logic

@@ -284,6 +284,13 @@ test errors-2.4 {IP in fingers of 0.4 um, just past its room, is rejected, namin
     }
 } -result ok
 
+test errors-2.5 {IP in three fingers, one past its room, is rejected for pushing IN to the right edge} -body {
+    mlsa_layout::resized {IP {1.11 0.13 3}} {
+        parameters::reject resize_ip_fingers mlsa_check {} \
+            {IP and the logic push IN to 16.180 um, within 0.55 um of the array's n-well}
+    }
+} -result ok
+
 # Cells
 
 foreach {cell command folder} $mlsa_layout::cells {
