@@ -3,7 +3,8 @@ tcam8x16 search bench
 * Feed every word from the supply
 .param ml3_offset=0
 
-* Run the search
+* Run the short pattern set
+.include $ROOT/benches/search_pattern_block.inc
 .include $ROOT/benches/search_block.inc
 
 .end

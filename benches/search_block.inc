@@ -44,7 +44,8 @@ set vbias_kick_limit_mv = 5
 * It never converges on the block and costs as many iterations as the gmin stepping that follows.
 .option noopiter
 
-* Apply the pattern, the timing and the measurements
-.include $ROOT/benches/search_pattern_block.inc
+* Apply the timing and the measurements
+* The deck includes its pattern before this body, since the pattern's vectors must exist when
+* the measurements run.
 .include $ROOT/benches/search_block_timing.inc
 .include $ROOT/benches/search.control

@@ -6,7 +6,8 @@ tcam8x16 search bench with word 3's sources raised
 * feedback onset by the time MLOFF rises at ff, 1.32 V, 0 C.
 .param ml3_offset=42m
 
-* Run the search
+* Run the short pattern set
+.include $ROOT/benches/search_pattern_block.inc
 .include $ROOT/benches/search_block.inc
 
 .end

@@ -642,6 +642,16 @@ test meter-3.9 {a k = 0 word with no RS current fails with no ratio} -body {
     meter::failure zero_k0 $parts {iml1_over_iml0}
 } -result {1 1 {}}
 
+# Expect 30 uA over 12 uA, and the study figures of words 1, 2 and 7 alone
+test meter-3.10 {one word in each case reads every figure, as a pattern with a single k = 16 word does} -body {
+    set parts [meter::defaults]
+    dict set parts k0_words {1}
+    dict set parts k1_words {2}
+    dict set parts k16_words {7}
+    set want [dict merge [meter::study_values $parts] [list iml1_over_iml0 [meter::current_ratio $parts]]]
+    list [meter::check [meter::measure single_words $parts] $want] [format %.3f [dict get $want iml1_over_iml0]]
+} -result {ok 2.500}
+
 # Study figures
 
 test meter-4.1 {SP, VBIAS and onset figures read their known waveforms} -body {
@@ -977,7 +987,7 @@ test meter-6.13 {a negative VBIAS limit fails after the kick is printed} -body {
 
 # Block bench wiring
 
-test meter-7.1 {the block bench includes the block, its pattern, its timing and this control block} -body {
+test meter-7.1 {the block bench includes the block, its timing and this control block} -body {
     set found {}
     foreach line [split [meter::slurp [file join $meter::root benches search_block.inc]] \n] {
         if {[regexp -nocase {^\.include\s+\$ROOT/benches/(\S+)$} [string trim $line] -> file]} {
@@ -985,7 +995,7 @@ test meter-7.1 {the block bench includes the block, its pattern, its timing and 
         }
     }
     set found
-} -result {tcam8x16_dut.inc search_pattern_block.inc search_block_timing.inc search.control}
+} -result {tcam8x16_dut.inc search_block_timing.inc search.control}
 
 test meter-7.2 {the block bench probes xdut and holds SP to 300 mV and VBIAS to 5 mV} -body {
     set text [meter::slurp [file join $meter::root benches search_block.inc]]
@@ -997,14 +1007,14 @@ test meter-7.3 {the block's timing raises EN 0.5 ns after SLEN is high, holds EN
     list [regexp -all -inline -line {^V(?:slen|en) .*$} $text] [regexp -all -inline -line {^\.csparam .*$} $text]
 } -result {{{Vslen SLEN 0 PWL(0 0 100p 0 150p {vdd})} {Ven EN 0 PWL(0 0 650p 0 700p {vdd} 8n {vdd} 8.05n 0)}} {{.csparam search_stop=8.2n search_max_step=40p}}}
 
-test meter-7.4 {both block decks run the shared body, with word 3 at the supply and 42 mV above it} -body {
+test meter-7.4 {the block decks run the shared body after their pattern, with word 3 at the supply or 42 mV above it} -body {
     set found {}
-    foreach deck {search.sp search_offset.sp} {
+    foreach deck {search.sp search_offset.sp search_three.sp} {
         set text [meter::slurp [file join $meter::root benches $deck]]
         lappend found [regexp -all -inline -line {^\.(?:param|include)\s.*$} $text]
     }
     set found
-} -result {{{.param ml3_offset=0} {.include $ROOT/benches/search_block.inc}} {{.param ml3_offset=42m} {.include $ROOT/benches/search_block.inc}}}
+} -result {{{.param ml3_offset=0} {.include $ROOT/benches/search_pattern_block.inc} {.include $ROOT/benches/search_block.inc}} {{.param ml3_offset=42m} {.include $ROOT/benches/search_pattern_block.inc} {.include $ROOT/benches/search_block.inc}} {{.param ml3_offset=0} {.include $ROOT/benches/search_three_pattern_block.inc} {.include $ROOT/benches/search_block.inc}}}
 
 test meter-7.5 {the block body feeds only word 3 through the offset} -body {
     set text [meter::slurp [file join $meter::root benches search_block.inc]]

@@ -480,6 +480,11 @@ test study-1.11d {committed benches/store_pattern_block.inc equals pattern_stimu
     study::compare $fresh [file join $study::root benches store_pattern_block.inc]
 } -result same
 
+test study-1.11e {committed benches/search_three_pattern_block.inc equals pattern_stimulus on search_three.pattern for xdut.xa/array} -body {
+    set fresh [study::fresh_include search_three.pattern search_three_pattern_block.inc xdut.xa/array]
+    study::compare $fresh [file join $study::root benches search_three_pattern_block.inc]
+} -result same
+
 # Run the block writer into a folder once
 proc study::fresh_blocks {} {
     variable rundir
