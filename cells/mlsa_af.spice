@@ -11,7 +11,7 @@ XMSF XS SWOFF VDDML VDDML sg13_lv_pmos w=6u l=0.13u
 
 * Grade I_FB with the feedback node
 XSF XF FB XS VDDML sg13_lv_pmos w=6u l=0.13u
-XMF MLS VFB XF VDDSA sg13_lv_pmos w=5u l=0.13u ng=10
+XMF MLS VFB XF VDDSA sg13_lv_pmos w=4u l=0.13u ng=8
 
 * Separate the sense node from the match line
 XM2 SP VRES MLS VSS sg13_lv_nmos w=3u l=0.13u

@@ -74,7 +74,7 @@ The bank of the active block holds these devices. The conventional bank has only
      - PMOS 750 um2 on VBIAS, PMOS 200 um2 on VFB, NMOS 312.5 um2 on VRES, all in 1 um channels
      - holds the lines when the sources switch
 
-A bias generator draws 5 uA out of IBIAS and 15 uA out of IFB. The master of I_BIAS is a quarter of one MB and sits under a quarter-size copy of the MLSA's source switch, so each word's MB carries 20 uA. The master of I_FB is the narrowest PMOS that the kit allows, so that its current, which flows whenever PD is low, stays small. MF in each MLSA mirrors it and carries about 320 uA into a match line at 0.3 V at tt, in a DC run of the master and MF alone. MF sits in the MLSA and not in the bank, because its source is SF's drain and its drain is MLS, two nodes inside the MLSA that a copy in the bank would have to carry across the column's edge in every word. The replica is an NMOS diode of M2's length in four fingers, fed by a PMOS on VBIAS, so VRES tracks M2's threshold over process and temperature. The load M3 of each MLSA takes its gate from VBIAS, so the bank needs no separate load line.
+A bias generator draws 5 uA out of IBIAS and 15 uA out of IFB. The master of I_BIAS is a quarter of one MB and sits under a quarter-size copy of the MLSA's source switch, so each word's MB carries 20 uA. The master of I_FB is the narrowest PMOS that the kit allows, so that its current, which flows whenever PD is low, stays small. MF in each MLSA mirrors it and carries about 260 uA into a match line at 0.3 V at tt. MF sits in the MLSA and not in the bank, because its source is SF's drain and its drain is MLS, two nodes inside the MLSA that a copy in the bank would have to carry across the column's edge in every word. The replica is an NMOS diode of M2's length in four fingers, fed by a PMOS on VBIAS, so VRES tracks M2's threshold over process and temperature. The load M3 of each MLSA takes its gate from VBIAS, so the bank needs no separate load line.
 
 The decoupling uses channels 1 um long. A channel of 5 um holds only about a third of its capacitance at 1 GHz in the kit's NQS transistor model, and the kick of the source switches comes within a few hundred picoseconds. VRES carries more than VBIAS needs per picofarad of its load, because the SWOFF track runs beside the VRES track over the whole MLSA column and couples every switch edge into it. The Metal1 over each row's source and drain strips is widened by 0.3 um on either side, over the gates' edges. That adds capacitance to the decoupling and brings the core block's tile to the kit's Metal1 density.
 

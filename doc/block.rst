@@ -199,6 +199,10 @@ Both blocks pass DRC on the kit's full deck with the density rules, LVS and extr
      - 0.783
      - ss, sample 20, 6 of 40 samples at ss over the limit (tt at most 0.715, ff 0.710)
      - missed
+   * - iml_ratio_three_mc (0.75), 40 samples at tt and ff with three matching and three k = 1 words
+     - 0.706
+     - tt, sample 37, no sample over the limit (ff at most 0.692)
+     - met
    * - energy_ratio (0.80), grid
      - 1.002
      - ff, 1.32 V, 85 C (0.915 at best, tt, 1.08 V, 0 C)
@@ -224,7 +228,7 @@ Both blocks pass DRC on the kit's full deck with the density rules, LVS and extr
      - ss, 1.08 V, 85 C
      - met
 
-I_ML1 and I_ML0 are the currents through RS, each averaged from EN rising to MLOFF rising.
+I_ML1 and I_ML0 are the currents through RS, each averaged from EN rising to MLOFF rising. The row iml_ratio_three_mc runs the search bench with words 0, 5 and 6 matching (no X, four X and all X) and words 1, 2 and 7 at k = 1 (columns 15, 0 and 3), so that the ratio compares three lines of each kind. Its figure comes from ``signoff sim signoff/tcam.toml search_three`` at the commit that added it. At tt and ff MLOFF follows the slowest matching word closely, so a matching line has drawn only part of its charge on I_FB when the window ends, and samples other than these 40 may read above 0.75.
 
 A k = 1 word whose SP comes close to the feedback onset keeps drawing its sources until the latch acts on MLOFF, and its FB keeps falling meanwhile. Two rows hold such words. The offset row feeds word 3, a k = 1 word, 42 mV above the supply at ff, 1.32 V, 0 C, which puts its SP at 523 mV when MLOFF rises, 77 mV below the onset, and reads no wrong output. The fast-hot row runs 40 samples at ff, 1.08 V, 85 C, where the k = 1 lines come closest to the onset, and reads no wrong output. Its closest k = 1 line stays 103 mV below the onset when MLOFF rises (sample 39).
 

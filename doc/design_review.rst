@@ -5,7 +5,7 @@ This table holds the eleven findings of the Design review of the glomatch
 plan, the four cases of a second design review of the glomatch
 architecture, findings 16 and 17 from the Design review's section Probe
 of the candidate, findings 18 to 22 from a fresh review of the chosen
-MLSA, findings 23 to 25 from the benches of the drawn bias bank, and findings 26 to 28 from the benches of the core block. For each one you find the failing case, its severity, the fix
+MLSA, findings 23 to 25 from the benches of the drawn bias bank, and findings 26 to 29 from the benches of the core block. For each one you find the failing case, its severity, the fix
 or the reason for none, and the test or run that covers it.
 
 A finding is high when it gives a wrong search result or when a specification
@@ -420,6 +420,12 @@ Findings
      - high, a row is missed
      - The output inverter is 0.74/1.5 um.
      - The ``search`` bench, which loads them.
+
+   * - 29, MLOFF cuts matching charge short
+     - Three matching and three k = 1 words read 0.706 at tt, 0.692 at ff.
+     - high, samples hide a miss
+     - Open; MF of 5 um shifted the draws onto a failing fast-hot sample.
+     - Row ``iml_ratio_three_mc``.
 
 Points raised and not taken as faults
 -------------------------------------

@@ -1,7 +1,7 @@
 MLSA column
 ===========
 
-The MLSA column of the core block stands between the bias bank and the TCAM array. It holds one match-line sense amplifier per word, words 0 to 7 and the dummy word on top, each at the array's row pitch, and the source shut-off latch at its foot in the row of the search-line drivers. This guide describes the three cells that the column is built from and how they abut. The MLSA design study gives their circuits and sizes, except for the MLSA's output inverter and MF, which are larger here.
+The MLSA column of the core block stands between the bias bank and the TCAM array. It holds one match-line sense amplifier per word, words 0 to 7 and the dummy word on top, each at the array's row pitch, and the source shut-off latch at its foot in the row of the search-line drivers. This guide describes the three cells that the column is built from and how they abut. The MLSA design study gives their circuits and sizes, except for the MLSA's output inverter, which is larger here.
 
 Cells
 -----
@@ -31,8 +31,6 @@ Each generator runs inside Magic with the kit's technology loaded, as the other 
 The MLSA cells record their pitch as the property ``glomatch_pitch``. The sizes of the MLSA's devices live in one table, ``glomatch::mlsa::devices``, with each device's type, total width, length and fingers. M2 has room for eight fingers of up to 1 um, MF for ten of up to 0.5 um in an even count, and MSF and SF together for about 1.2 um more row in fingers of up to 1 um. A table beyond that room stops the generator with a message that names the device.
 
 The output inverter has a PMOS of 0.74 um and an NMOS of 1.5 um, each in two fingers, so that it drives MLSO or MLOFF and one standard-cell input quickly at ss and 1.08 V. The sense-supply well's tap sits above M3's gate, under the VDDSA track, which leaves room for IP's second finger beside the logic.
-
-MF has ten fingers of 0.5 um, 5 um in all, which fills its room. Once a matching line's FB has fallen, the larger I_FB charges the line faster, so the line has drawn more of its charge by the time MLOFF rises. This keeps the current ratio under its limit at tt and ff, where MLOFF follows the slowest matching word most closely.
 
 Tiling the column
 -----------------

@@ -10,7 +10,7 @@ namespace eval glomatch::mlsa {
         MSB pmos 2    0.13 2
         MSF pmos 6    0.13 6
         SF  pmos 6    0.13 6
-        MF  pmos 5    0.13 10
+        MF  pmos 4    0.13 8
         M2  nmos 3    0.13 3
         M1  nmos 1    0.13 2
         M3  pmos 0.15 2    1
