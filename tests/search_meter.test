@@ -652,6 +652,12 @@ test meter-3.10 {one word in each case reads every figure, as a pattern with a s
     list [meter::check [meter::measure single_words $parts] $want] [format %.3f [dict get $want iml1_over_iml0]]
 } -result {ok 2.500}
 
+test meter-3.11 {a single k = 0 entry of -1, a pattern without a matching word, fails with no ratio} -body {
+    set parts [meter::defaults]
+    dict set parts k0_words {-1}
+    meter::failure no_k0_single $parts {iml1_over_iml0}
+} -result {1 1 {}}
+
 # Study figures
 
 test meter-4.1 {SP, VBIAS and onset figures read their known waveforms} -body {
