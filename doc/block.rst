@@ -33,7 +33,7 @@ The columns, from left to right, are the bias bank, the MLSA column and the TCAM
      - 0 to 46.00 (44.80)
      - foot to the top edge
    * - MLSA column
-     - ``mlsa_af`` (``mlsa_cr``), one a word
+     - ``mlsa_af`` (``mlsa_cr``), one a word, and ``mlsa_af_dummy`` (``mlsa_cr``) for the dummy word
      - 46.00 to 62.40
      - words 0 to 8
    * - source shut-off latch
