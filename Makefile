@@ -25,7 +25,7 @@ build/mag/%.mag: layout/%.tcl $(LIBRARY)
 build/mag/tcam_array.mag: build/mag/tcam_cell.mag build/mag/tcam_dummy.mag build/mag/sl_driver.mag
 
 # Tile the blocks from the bank, the column, the latch and the array
-build/mag/tcam8x16.mag: build/mag/bias_bank.mag build/mag/mlsa_af.mag build/mag/mlsa_af_dummy.mag build/mag/srcoff_latch.mag build/mag/tcam_array.mag
+build/mag/tcam8x16.mag: build/mag/bias_bank.mag build/mag/mlsa_af.mag build/mag/srcoff_latch.mag build/mag/tcam_array.mag
 build/mag/tcam8x16_cr.mag: build/mag/bias_bank_cr.mag build/mag/mlsa_cr.mag build/mag/srcoff_latch.mag build/mag/tcam_array.mag
 
 check: test structure signoff

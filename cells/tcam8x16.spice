@@ -25,7 +25,7 @@ XS4 ML4 MLSO4 EN RST SWOFF VDDML4 VDDSA VSS VBIAS VFB VRES S4 SP4 MLS4 FB4 mlsa_
 XS5 ML5 MLSO5 EN RST SWOFF VDDML5 VDDSA VSS VBIAS VFB VRES S5 SP5 MLS5 FB5 mlsa_af
 XS6 ML6 MLSO6 EN RST SWOFF VDDML6 VDDSA VSS VBIAS VFB VRES S6 SP6 MLS6 FB6 mlsa_af
 XS7 ML7 MLSO7 EN RST SWOFF VDDML7 VDDSA VSS VBIAS VFB VRES S7 SP7 MLS7 FB7 mlsa_af
-XS8 ML8 MLOFF EN RST SWOFF VDDML8 VDDSA VSS VBIAS VFB VRES S8 SP8 MLS8 FB8 mlsa_af_dummy
+XS8 ML8 MLOFF EN RST SWOFF VDDML8 VDDSA VSS VBIAS VFB VRES S8 SP8 MLS8 FB8 mlsa_af
 
 * Shut the sources after MLOFF
 XL MLOFF EN SRCOFF SWOFF RST VDDSA VSS srcoff_latch

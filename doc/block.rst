@@ -33,7 +33,7 @@ The columns, from left to right, are the bias bank, the MLSA column and the TCAM
      - 0 to 46.00 (44.80)
      - foot to the top edge
    * - MLSA column
-     - ``mlsa_af`` (``mlsa_cr``), one a word, and ``mlsa_af_dummy`` (``mlsa_cr``) for the dummy word
+     - ``mlsa_af`` (``mlsa_cr``), one a word
      - 46.00 to 62.40
      - words 0 to 8
    * - source shut-off latch
@@ -198,11 +198,11 @@ Both blocks pass DRC on the kit's full deck with the density rules, LVS and extr
    * - iml_ratio_mc (0.75), samples
      - 0.783
      - ss, sample 20, 6 of 40 samples at ss over the limit (tt at most 0.715, ff 0.710)
-     - missed
+     - missed at ss, tt and ff
    * - iml_ratio_three_mc (0.75), 40 samples at tt and ff with three matching and three k = 1 words
      - 0.706
      - tt, sample 37, no sample over the limit (ff at most 0.692)
-     - met
+     - met by these samples
    * - energy_ratio (0.80), grid
      - 1.002
      - ff, 1.32 V, 85 C (0.915 at best, tt, 1.08 V, 0 C)
@@ -228,9 +228,9 @@ Both blocks pass DRC on the kit's full deck with the density rules, LVS and extr
      - ss, 1.08 V, 85 C
      - met
 
-I_ML1 and I_ML0 are the currents through RS, each averaged from EN rising to MLOFF rising. The row iml_ratio_three_mc runs the search bench with words 0, 5 and 6 matching (no X, four X and all X) and words 1, 2 and 7 at k = 1 (columns 15, 0 and 3), so that the ratio compares three lines of each kind. Its figure comes from ``signoff sim signoff/tcam.toml search_three`` on the block of commit d5db54c, whose MLSA is that of the sign-off run. At tt and ff MLOFF follows the slowest matching word closely, so a matching line has drawn only part of its charge on I_FB when the window ends, and samples other than these 40 may read above 0.75.
+I_ML1 and I_ML0 are the currents through RS, each averaged from EN rising to MLOFF rising. The row iml_ratio_three_mc runs the search bench with words 0, 5 and 6 matching (no X, four X and all X) and words 1, 2 and 7 at k = 1 (columns 15, 0 and 3), so that the ratio compares three lines of each kind. Its figure comes from ``signoff sim signoff/tcam.toml search_three`` on the block of commit d5db54c, whose MLSA is that of the sign-off run. At tt and ff MLOFF follows the slowest matching word closely, so a matching line has drawn only part of its charge on I_FB when the window ends. The 40 samples of each row meet the limit at tt and ff, but other draws are not ruled out there, so take the current ratio as missed at tt and ff as well as at ss. ``signoff/pending`` gives the best figures that the block has reached.
 
-A k = 1 word whose SP comes close to the feedback onset keeps drawing its sources until the latch acts on MLOFF, and its FB keeps falling meanwhile. Two rows hold such words. The offset row feeds word 3, a k = 1 word, 42 mV above the supply at ff, 1.32 V, 0 C, which puts its SP at 523 mV when MLOFF rises, 77 mV below the onset, and reads no wrong output. The fast-hot row runs 40 samples at ff, 1.08 V, 85 C, where the k = 1 lines come closest to the onset, and reads no wrong output. Its closest k = 1 line stays 103 mV below the onset when MLOFF rises (sample 39). Its 40 draws set that margin: a draw of a block with two more MF fingers per word read two wrong words there, as ``signoff/pending`` lists.
+A k = 1 word whose SP comes close to the feedback onset keeps drawing its sources until the latch acts on MLOFF, and its FB keeps falling meanwhile. Two rows hold such words. The offset row feeds word 3, a k = 1 word, 42 mV above the supply at ff, 1.32 V, 0 C, which puts its SP at 523 mV when MLOFF rises, 77 mV below the onset, and reads no wrong output. The fast-hot row runs 40 samples at ff, 1.08 V, 85 C, where the k = 1 lines come closest to the onset, and reads no wrong output. Its closest k = 1 line stays 103 mV below the onset when MLOFF rises (sample 39). That margin is set by these 40 draws. Layouts that change the device order draw differently, and two such blocks each read two wrong words in one of the 40 samples there, also with this block's MLSA sizes edited back into their netlists.
 
 The sense time is the slowest at ss and 1.08 V, where the MLSA's output inverter, with a PMOS of 0.74 um and an NMOS of 1.5 um, drives MLSO and MLOFF and their load. There the grid meets the limit by 15 ps, and 17 of the 40 samples miss it. Samples in which the dummy word trails the slowest matching word by longer keep the mismatching lines on I_BIAS for longer, and 6 of the 40 at ss read a current ratio above 0.75. The energy row is out of reach, as the MLSA design study found beside the drawn array. The latch's set input is ratioed: its NMOS works against SRCOFF's PMOS until SRCOFF rises, and again while MLOFF stays high after EN falls. Both blocks draw that current from VDDSA, and it counts in the energy of each. The idle row counts the bank's steady currents, the 20 uA that the reference pins draw and the replica's feed, which flow whenever PD is low. The sources themselves are off between searches, so the block idles at its bias current and not at the 90 uA of sources left on. Hold PD high between bursts of searches if the idle current matters, and wait out the hold-off after PD falls.
 

@@ -424,7 +424,7 @@ Findings
    * - 29, MLOFF cuts matching charge short
      - Three matching and three k = 1 words read 0.706 at tt, 0.692 at ff.
      - high, samples hide a miss
-     - Open; MF of 5 um shifted the draws onto a failing fast-hot sample.
+     - Open after three attempts, all with a failing fast-hot sample.
      - Row ``iml_ratio_three_mc``.
 
 Points raised and not taken as faults

@@ -1,7 +1,7 @@
 MLSA column
 ===========
 
-The MLSA column of the core block stands between the bias bank and the TCAM array. It holds one match-line sense amplifier per word, words 0 to 7 and the dummy word on top, each at the array's row pitch, and the source shut-off latch at its foot in the row of the search-line drivers. This guide describes the four cells that the column is built from and how they abut. The MLSA design study gives their circuits and sizes, except for the MLSA's output inverter, which is larger here.
+The MLSA column of the core block stands between the bias bank and the TCAM array. It holds one match-line sense amplifier per word, words 0 to 7 and the dummy word on top, each at the array's row pitch, and the source shut-off latch at its foot in the row of the search-line drivers. This guide describes the three cells that the column is built from and how they abut. The MLSA design study gives their circuits and sizes, except for the MLSA's output inverter, which is larger here.
 
 Cells
 -----
@@ -17,10 +17,6 @@ Cells
      - ``glomatch::mlsa::active NAME -dir FOLDER``
      - 16.4 by 7.77
      - 128.65
-   * - ``mlsa_af_dummy``
-     - ``glomatch::mlsa::dummy NAME -dir FOLDER``
-     - 16.4 by 7.77
-     - 128.65
    * - ``mlsa_cr``
      - ``glomatch::mlsa::conventional NAME -dir FOLDER``
      - 16.4 by 7.77
@@ -30,18 +26,18 @@ Cells
      - 13.19 by 9.49
      - 125.17
 
-Each generator runs inside Magic with the kit's technology loaded, as the other generators of the library do, and ``make`` draws all four from the files of the same names in ``layout/``. Their schematics are the files of the same names in ``cells/``. ``signoff run signoff/tcam.toml`` checks each in DRC, LVS and extraction. The area is sign-off's figure, which counts the substrate-tap implant that reaches 0.03 um past the MLSA cells' edges.
+Each generator runs inside Magic with the kit's technology loaded, as the other generators of the library do, and ``make`` draws all three from ``layout/mlsa_af.tcl``, ``layout/mlsa_cr.tcl`` and ``layout/srcoff_latch.tcl``. Their schematics are ``cells/mlsa_af.spice``, ``cells/mlsa_cr.spice`` and ``cells/srcoff_latch.spice``. ``signoff run signoff/tcam.toml`` checks each in DRC, LVS and extraction. The area is sign-off's figure, which counts the substrate-tap implant that reaches 0.03 um past the MLSA cells' edges.
 
 The MLSA cells record their pitch as the property ``glomatch_pitch``. The sizes of the MLSA's devices live in one table, ``glomatch::mlsa::devices``, with each device's type, total width, length and fingers. M2 has room for eight fingers of up to 1 um, MF for ten of up to 0.5 um in an even count, and MSF and SF together for about 1.2 um more row in fingers of up to 1 um. A table beyond that room stops the generator with a message that names the device.
 
-The output inverter has a PMOS of 0.74 um and an NMOS of 1.5 um, each in two fingers, so that it drives MLSO and one standard-cell input quickly at ss and 1.08 V. ``mlsa_af_dummy`` is the same amplifier with a narrower output inverter, a PMOS of 0.3 um and an NMOS of 1 um, each in two fingers, from the table ``glomatch::mlsa::dummy_inverter``. It drives MLOFF. Its lower switching point and weaker drive make MLOFF trail the matching words by longer, so that a matching line draws its feedback current for longer before the sources shut. The sense-supply well's tap sits above M3's gate, under the VDDSA track, which leaves room for IP's second finger beside the logic.
+The output inverter has a PMOS of 0.74 um and an NMOS of 1.5 um, each in two fingers, so that it drives MLSO or MLOFF and one standard-cell input quickly at ss and 1.08 V. The sense-supply well's tap sits above M3's gate, under the VDDSA track, which leaves room for IP's second finger beside the logic.
 
 Tiling the column
 -----------------
 
-Every word row places its MLSA cell unflipped, with its origin at the row's bottom-left corner. Words 0 to 7 place ``mlsa_af`` (``mlsa_cr``) and the dummy word places ``mlsa_af_dummy`` (``mlsa_cr``), which has the same ports and pitch. VSS runs on Metal1 with substrate taps along both the bottom and the top edge, so neighbouring rows share it. ML leaves on Metal1 at the right edge, at the height of the array's match line, and the block bridges it to the first TCAM cell, whose match line stops 0.1 um inside that cell. The nets that all words share run on Metal2 across the full height, so that abutment joins them. The nets of one word leave on Metal3 at the left edge towards the bank.
+Every word row places the same MLSA cell unflipped, with its origin at the row's bottom-left corner. VSS runs on Metal1 with substrate taps along both the bottom and the top edge, so neighbouring rows share it. ML leaves on Metal1 at the right edge, at the height of the array's match line, and the block bridges it to the first TCAM cell, whose match line stops 0.1 um inside that cell. The nets that all words share run on Metal2 across the full height, so that abutment joins them. The nets of one word leave on Metal3 at the left edge towards the bank.
 
-.. list-table:: Ports of ``mlsa_af``, ``mlsa_af_dummy`` and ``mlsa_cr`` (um from the cell's origin)
+.. list-table:: Ports of ``mlsa_af`` and ``mlsa_cr`` (um from the cell's origin)
    :header-rows: 1
 
    * - Net
@@ -139,6 +135,6 @@ The column decides correctly only when its inputs keep to these rules. The searc
 Results
 -------
 
-The run of ``signoff run signoff/tcam.toml`` recorded in ``doc/reports/tcam_signoff.txt`` finds no DRC error in the four cells, matches each to its schematic in LVS and extracts each. The MLSA's stretch row ``mlsa_area`` reads 128.65 um2 against the specification's 30 um2, a miss that ``signoff/pending`` lists. RS is 12.5 um long and sets most of the width, and about 2 um of the width is kept free for M2.
+The run of ``signoff run signoff/tcam.toml`` recorded in ``doc/reports/tcam_signoff.txt`` finds no DRC error in the three cells, matches each to its schematic in LVS and extracts each. The MLSA's stretch row ``mlsa_area`` reads 128.65 um2 against the specification's 30 um2, a miss that ``signoff/pending`` lists. RS is 12.5 um long and sets most of the width, and about 2 um of the width is kept free for M2.
 
 The core blocks tile the column between the bias bank and the array (the core block guide). Their search rows, measured on the extracted blocks, are given there.

@@ -36,10 +36,9 @@ namespace eval glomatch::block {
     variable vss_bus {0.78 1.38}
 
     # Cells of each kind
-    # The dummy word of the active block has its own amplifier, with a narrower output inverter.
     variable kinds {
-        active       {bank bias_bank    mlsa mlsa_af dummy mlsa_af_dummy bias {VBIAS VFB VRES} sense SP}
-        conventional {bank bias_bank_cr mlsa mlsa_cr dummy mlsa_cr       bias {VBIAS}         sense MLS}
+        active       {bank bias_bank    mlsa mlsa_af bias {VBIAS VFB VRES} sense SP}
+        conventional {bank bias_bank_cr mlsa mlsa_cr bias {VBIAS}         sense MLS}
     }
 
     # Places of the last block, for the tests
@@ -191,7 +190,6 @@ proc glomatch::block::draw {name kind dir} {
     set cells [dict get $kinds $kind]
     set bank [dict get $cells bank]
     set mlsa [dict get $cells mlsa]
-    set dummy [dict get $cells dummy]
     set bias_nets [dict get $cells bias]
     set sense [dict get $cells sense]
     set path [file join $dir $name.mag]
@@ -199,7 +197,7 @@ proc glomatch::block::draw {name kind dir} {
     # Read the parts before the block is opened
     # Add their folder to the search path, since the GDS and extraction reload the array's own cells.
     addpath [file normalize $dir]
-    foreach part [lsort -unique [list $bank $mlsa $dummy srcoff_latch tcam_array tcam_cell tcam_dummy sl_driver]] {
+    foreach part [list $bank $mlsa srcoff_latch tcam_array tcam_cell tcam_dummy sl_driver] {
         fresh_part $part $dir
     }
     set bank_width [lindex [cell_property $bank $dir glomatch_pitch] 0]
@@ -209,9 +207,6 @@ proc glomatch::block::draw {name kind dir} {
     lassign [cell_property tcam_array $dir glomatch_pitch] array_width array_height
     if {abs($row_pitch - $pitch) > 1e-6} {
         glomatch::fail "cell $mlsa has the row pitch $row_pitch um, and the array $pitch um"
-    }
-    if {[cell_property $dummy $dir glomatch_pitch] ne [cell_property $mlsa $dir glomatch_pitch]} {
-        glomatch::fail "cell $dummy has the pitch [cell_property $dummy $dir glomatch_pitch], and $mlsa [cell_property $mlsa $dir glomatch_pitch]"
     }
     set bank_ports {}
     foreach net [concat IBIAS PD $bias_nets [expr {$kind eq "active" ? "IFB" : ""}]] {
@@ -243,8 +238,7 @@ proc glomatch::block::draw {name kind dir} {
     set top_row [expr {[lindex $rows end] + $pitch}]
     glomatch::tcam::place $bank XB 0 0
     for {set word 0} {$word < $words} {incr word} {
-        set amplifier [expr {$word == $words - 1 ? $dummy : $mlsa}]
-        glomatch::tcam::place $amplifier XS$word $column_x [lindex $rows $word]
+        glomatch::tcam::place $mlsa XS$word $column_x [lindex $rows $word]
     }
     set latch_left [expr {$column_x + $latch_x}]
     box 0 0 0 0

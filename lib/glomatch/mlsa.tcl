@@ -24,17 +24,6 @@ namespace eval glomatch::mlsa {
         MP  pmos 0.3  0.13 1
     }
 
-    # Output inverter of the dummy word's amplifier, in the same form
-    # The dummy keeps a narrow inverter, so that MLOFF trails the matching words by the time that
-    # their lines need to take their feedback charge at tt and ff.
-    variable dummy_inverter {
-        IP pmos 0.3 0.13 2
-        IN nmos 1   0.13 2
-    }
-
-    # Sizes that replace the table's while one amplifier is drawn
-    variable replaced {}
-
     # Devices of the conventional amplifier
     variable conventional {MSB M1 M3 IP IN K1 K2 R1 R2 MP}
 
@@ -118,8 +107,7 @@ proc glomatch::mlsa::paint {layer x0 y0 x1 y1} {
 # Returns the type, the finger width, the length and the fingers.
 proc glomatch::mlsa::size {name} {
     variable devices
-    variable replaced
-    foreach {device type width length fingers} [concat $replaced $devices] {
+    foreach {device type width length fingers} $devices {
         if {$device eq $name} {
             return [list $type [expr {double($width) / $fingers}] $length $fingers]
         }
@@ -888,19 +876,6 @@ proc glomatch::mlsa::build {name kind arguments} {
 # Usage: glomatch::mlsa::active NAME -dir FOLDER
 proc glomatch::mlsa::active {name args} {
     return [build $name active $args]
-}
-
-# Draw the active-feedback amplifier of the dummy word, with its narrow output inverter
-# Usage: glomatch::mlsa::dummy NAME -dir FOLDER
-proc glomatch::mlsa::dummy {name args} {
-    variable replaced
-    variable dummy_inverter
-    set replaced $dummy_inverter
-    try {
-        return [build $name active $args]
-    } finally {
-        set replaced {}
-    }
 }
 
 # Draw the conventional current-race match-line sense amplifier of one word

@@ -27,9 +27,8 @@ source [file join [file dirname [info script]] parameters.tcl]
 # Cells, their procedures and the folder each is drawn in
 namespace eval mlsa_layout {
     variable cells {
-        mlsa_af       glomatch::mlsa::active       cell_active
-        mlsa_af_dummy glomatch::mlsa::dummy        cell_dummy
-        mlsa_cr       glomatch::mlsa::conventional cell_conventional
+        mlsa_af glomatch::mlsa::active       cell_active
+        mlsa_cr glomatch::mlsa::conventional cell_conventional
     }
 }
 
@@ -166,29 +165,6 @@ proc mlsa_layout::painted {path} {
     regsub -all -line {^timestamp.*$} $text {} text
     regsub {<< checkpaint >>\n(rect[^\n]*\n)*} $text {} text
     return $text
-}
-
-# Gates of a cell as sorted pairs of device layer and height in um
-proc mlsa_layout::gates {path} {
-    set found {}
-    foreach layer {nmos pmos} {
-        foreach rect [rects $path $layer] {
-            lassign $rect x0 y0 x1 y1
-            lappend found [list $layer [format %.3f [expr {$y1 - $y0}]]]
-        }
-    }
-    return [lsort $found]
-}
-
-# Entries of one list left after taking out, once each, those of another
-proc mlsa_layout::without {entries taken} {
-    foreach entry $taken {
-        set index [lsearch -exact $entries $entry]
-        if {$index >= 0} {
-            set entries [lreplace $entries $index $index]
-        }
-    }
-    return $entries
 }
 
 # Metal3 stubs that touch the left edge, as sorted bottom and top edges
@@ -403,39 +379,6 @@ test resize-5.2 {a resized M2 leaves the next drawing at the table's sizes} -bod
     expr {[mlsa_layout::painted [mlsa_layout::path mlsa_af]] eq
         [mlsa_layout::painted [parameters::cell_path resize_restored mlsa_af]]}
 } -result 1
-
-# Dummy word's amplifier
-
-test dummy-6.1 {mlsa_af_dummy narrows IP and IN and draws every other gate as mlsa_af does} -body {
-    set words [mlsa_layout::gates [mlsa_layout::path mlsa_af]]
-    set dummy [mlsa_layout::gates [mlsa_layout::path mlsa_af_dummy]]
-    puts "  mlsa_af only: [mlsa_layout::without $words $dummy]"
-    puts "  mlsa_af_dummy only: [mlsa_layout::without $dummy $words]"
-    list [mlsa_layout::without $words $dummy] [mlsa_layout::without $dummy $words]
-} -result {{{nmos 0.750} {nmos 0.750} {pmos 0.370} {pmos 0.370}} {{nmos 0.500} {nmos 0.500} {pmos 0.150} {pmos 0.150}}}
-
-test dummy-6.2 {the dummy's inverter leaves the next drawing at the table's sizes} -body {
-    mlsa_layout::use glomatch::mlsa::dummy
-    parameters::build dummy_first mlsa_af_dummy {}
-    mlsa_layout::use glomatch::mlsa::active
-    parameters::build dummy_then_words mlsa_af {}
-    list [glomatch::mlsa::size IP] [glomatch::mlsa::size IN] \
-        [expr {[mlsa_layout::painted [mlsa_layout::path mlsa_af]] eq
-            [mlsa_layout::painted [parameters::cell_path dummy_then_words mlsa_af]]}]
-} -result {{pmos 0.37 0.13 2} {nmos 0.75 0.13 2} 1}
-
-test dummy-6.3 {a dummy inverter past IP's room is rejected and leaves the table's sizes} -body {
-    set saved $glomatch::mlsa::dummy_inverter
-    set glomatch::mlsa::dummy_inverter {IP pmos 0.8 0.13 2 IN nmos 1 0.13 2}
-    mlsa_layout::use glomatch::mlsa::dummy
-    try {
-        set verdict [parameters::reject dummy_wide mlsa_check {} \
-            {IP fingers of 0.4 um bring its MLSO pickup within the Metal1 spacing of the FB bus}]
-    } finally {
-        set glomatch::mlsa::dummy_inverter $saved
-    }
-    list $verdict [glomatch::mlsa::size IP]
-} -result {ok {pmos 0.37 0.13 2}}
 
 # Print the summary and leave Magic
 cleanupTests

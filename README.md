@@ -82,7 +82,7 @@ The hand estimate of the mirror's sigma over mean at tt, 0.008, taken from a 1:1
 
 ## MLSA column
 
-`glomatch::mlsa::active`, `glomatch::mlsa::dummy`, `glomatch::mlsa::conventional` and `glomatch::srcoff_latch` draw `mlsa_af`, `mlsa_af_dummy` (the dummy word's amplifier, with a narrower output inverter), `mlsa_cr` and `srcoff_latch`. Each MLSA is one word row high, so the block stacks one per word beside the array, with the shared nets on Metal2 tracks that abut from row to row and the word's own nets on Metal3 at the left edge. `doc/mlsa_column.rst` is their guide, with the port positions and the tiling rules. `signoff/tcam.toml` checks all four in DRC, LVS and extraction.
+`glomatch::mlsa::active`, `glomatch::mlsa::conventional` and `glomatch::srcoff_latch` draw `mlsa_af`, `mlsa_cr` and `srcoff_latch`. Each MLSA is one word row high, so the block stacks one per word beside the array, with the shared nets on Metal2 tracks that abut from row to row and the word's own nets on Metal3 at the left edge. `doc/mlsa_column.rst` is their guide, with the port positions and the tiling rules. `signoff/tcam.toml` checks all three in DRC, LVS and extraction.
 
 ## Bias bank
 
