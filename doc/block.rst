@@ -156,7 +156,7 @@ Keep to the operating rules of the MLSA column and the bias bank. EN stays low w
 Results
 -------
 
-The figures in this section come from ``signoff run signoff/tcam.toml`` at commit 7d31fcd, whose output is the report ``doc/reports/tcam_signoff.txt`` and whose table is ``doc/reports/tcam_spec_table.md``, unless a row names another run. Every figure is measured on the extracted netlists of both blocks, with each of MLSO0 to MLSO7 and MLOFF driving one sg13g2_inv_1 input, and the figures hold under that load. The search bench raises SLEN 0.5 ns before EN. The grid is every combination of 1.08 V and 1.32 V with 0 C and 85 C at tt, ss and ff, and the samples are 40 fixed-seed mismatch samples at each corner's own supply and temperature.
+The figures in this section come from ``signoff run signoff/tcam.toml`` at commit 7d31fcd, whose output is the report ``doc/reports/tcam_signoff.txt`` and whose table is ``doc/reports/tcam_spec_table.md``, unless a row names another run. Every figure is measured on the extracted netlists of both blocks, with each of MLSO0 to MLSO7 and MLOFF driving one sg13g2_inv_1 input, and the figures hold under that load. The search bench raises SLEN 0.5 ns before EN. The search bench raises EN in 50 ps at the pin. ``t_search`` holds only for an EN edge about that fast, as from sg13g2_buf_16, and a slower edge lengthens it. The grid is every combination of 1.08 V and 1.32 V with 0 C and 85 C at tt, ss and ff, and the samples are 40 fixed-seed mismatch samples at each corner's own supply and temperature.
 
 Both blocks pass DRC on the kit's full deck with the density rules, LVS and extraction.
 
