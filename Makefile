@@ -9,7 +9,7 @@ CONFIGS := signoff/primitives.toml signoff/tcam.toml
 
 export OMP_NUM_THREADS := 1
 
-.PHONY: all check test structure signoff study study_array study_drawn m2_sweep bank_figures cost crossings clean
+.PHONY: all check test structure signoff study study_array study_drawn m2_sweep bank_figures cost crossings three_word clean
 
 all: $(MAGS)
 
@@ -135,13 +135,23 @@ cost: $(BLOCKS)
 	@cat doc/reports/block_cost.txt
 
 # Run the block's search bench at the crossings slow-cold and fast-hot at low supply
-# Forty samples at each, outside CI. About 20 minutes of eight cores.
+# Forty samples at each, outside CI. About 10 minutes of eight cores. The fast-hot run judges
+# the row wrong_matches_fast_hot of signoff/tcam_extra.toml.
+EXTRA := signoff sim signoff/tcam_extra.toml
+
 crossings: $(BLOCKS)
 	@mkdir -p doc/reports
-	-signoff sim signoff/tcam.toml search --corner ss --at vdd=1.08 --at temp=0 --samples 40 --out build/crossings/slow_cold \
+	-$(EXTRA) search --corner ss --at vdd=1.08 --at temp=0 --samples 40 --out build/crossings/slow_cold \
 	  > doc/reports/block_slow_cold.txt
-	-signoff sim signoff/tcam.toml search --corner ff --at vdd=1.08 --at temp=85 --samples 40 --out build/crossings/fast_hot \
+	-$(EXTRA) search --corner ff --at vdd=1.08 --at temp=85 --samples 40 --out build/crossings/fast_hot \
 	  > doc/reports/block_fast_hot.txt
+
+# Run the three-word search pattern over 40 samples at tt and ff
+# This is the row iml_ratio_three_mc of signoff/tcam_extra.toml, outside CI. About 10 minutes of eight cores.
+three_word: $(BLOCKS)
+	@mkdir -p doc/reports
+	-$(EXTRA) search_three --corner tt --samples 40 --out build/three_word/tt > doc/reports/block_three_word_tt.txt
+	-$(EXTRA) search_three --corner ff --samples 40 --out build/three_word/ff > doc/reports/block_three_word_ff.txt
 
 clean:
 	rm -rf build

@@ -11,6 +11,10 @@ Xdut KEY0 KEY1 KEY2 KEY3 KEY4 KEY5 KEY6 KEY7 KEY8 KEY9 KEY10 KEY11 KEY12 KEY13 K
 + BL11 BL12 BL13 BL14 BL15 BLB0 BLB1 BLB2 BLB3 BLB4 BLB5 BLB6 BLB7 BLB8 BLB9 BLB10 BLB11 BLB12
 + BLB13 BLB14 BLB15 VDD 0 tcam_array
 
+* Solve with KLU
+* It takes about half the time of the default solver on the extracted array.
+.option klu
+
 * Apply the stimulus and the measurements
 * The bit-line drivers and the precharge are ideal sources behind switches, and the sensing is an
 * ideal comparison of BL with BLB 200 ps after each read's word line rises.

@@ -50,6 +50,11 @@ Vblb BLB 0 {vdd}
 * It never converges on the blocks and costs as many iterations as the gmin stepping that follows.
 .option noopiter
 
+* Solve with KLU
+* It reads the same figures as the default solver, to six digits on one search, in about half
+* the time on the extracted block.
+.option klu
+
 * Apply the pattern, the timing and the measurements
 .include $ROOT/benches/energy_pattern_block.inc
 .include $ROOT/benches/energy_timing.inc

@@ -87,6 +87,10 @@ Dclamp6 ML6 CLAMP clamp_diode
 Dclamp7 ML7 CLAMP clamp_diode
 Dclamp8 ML8 CLAMP clamp_diode
 
+* Solve with KLU
+* It takes about half the time of the default solver on the extracted array.
+.option klu
+
 * Apply the measurements
 .include $ROOT/benches/mlcap.control
 

@@ -44,6 +44,11 @@ set vbias_kick_limit_mv = 5
 * It never converges on the block and costs as many iterations as the gmin stepping that follows.
 .option noopiter
 
+* Solve with KLU
+* It reads the same figures as the default solver, to six digits on one search, in about half
+* the time on the extracted block.
+.option klu
+
 * Apply the timing and the measurements
 * The deck includes its pattern before this body, since the pattern's vectors must exist when
 * the measurements run.

@@ -26,6 +26,10 @@ Xdut STEP 0 0 0 0 0 0 0 0 0 0 0 0 0 0 STEP SLEN 0 0 0 0 0 0 0 0 0 WL WL WL WL WL
 + WL WL WL WL WL BL BL BL BL BL BL BL BL BL BL BL BL BL BL BL BL BLB BLB BLB BLB BLB BLB BLB BLB BLB
 + BLB BLB BLB BLB BLB BLB BLB VDD 0 tcam_array
 
+* Solve with KLU
+* It takes about half the time of the default solver on the extracted array.
+.option klu
+
 * Apply the measurements
 .include $ROOT/benches/slew.control
 

@@ -58,6 +58,11 @@ Vslen SLEN 0 PWL(0 0 {first_search - 225p} 0 {first_search - 175p} {vdd}
 * It never converges on the block and costs as many iterations as the gmin stepping that follows.
 .option noopiter
 
+* Solve with KLU
+* It reads the same figures as the default solver, to six digits on one search, in about half
+* the time on the extracted block.
+.option klu
+
 * Store mismatching words and apply the measurements
 .include $ROOT/benches/wake_pattern_block.inc
 .include $ROOT/benches/wake.control

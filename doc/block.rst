@@ -156,7 +156,7 @@ Keep to the operating rules of the MLSA column and the bias bank. EN stays low w
 Results
 -------
 
-The figures in this section come from ``signoff run signoff/tcam.toml`` at commit 7d31fcd, whose output is the report ``doc/reports/tcam_signoff.txt`` and whose table is ``doc/reports/tcam_spec_table.md``, unless a row names another run. Every figure is measured on the extracted netlists of both blocks, with each of MLSO0 to MLSO7 and MLOFF driving one sg13g2_inv_1 input, and the figures hold under that load. The search bench raises SLEN 0.5 ns before EN. The search bench raises EN in 50 ps at the pin. ``t_search`` holds only for an EN edge about that fast, as from sg13g2_buf_16, and a slower edge lengthens it. The grid is every combination of 1.08 V and 1.32 V with 0 C and 85 C at tt, ss and ff, and the samples are 40 fixed-seed mismatch samples at each corner's own supply and temperature.
+The figures in this section come from ``signoff run signoff/tcam.toml`` at commit 7d31fcd, whose output is the report ``doc/reports/tcam_signoff.txt`` and whose table is ``doc/reports/tcam_spec_table.md``, unless a row names another run. Every figure is measured on the extracted netlists of both blocks, with each of MLSO0 to MLSO7 and MLOFF driving one sg13g2_inv_1 input, and the figures hold under that load. The search bench raises SLEN 0.5 ns before EN. The search bench raises EN in 50 ps at the pin. ``t_search`` holds only for an EN edge about that fast, as from sg13g2_buf_16, and a slower edge lengthens it. It keeps EN high for 4.3 ns, at least 2 ns past MLOFF, and reads MLSO 200 ps after MLOFF and again 100 ps before EN falls. The grid is every combination of 1.08 V and 1.32 V with 0 C and 85 C at tt, ss and ff, and the samples are 40 fixed-seed mismatch samples at each corner's own supply and temperature.
 
 Both blocks pass DRC on the kit's full deck with the density rules, LVS and extraction.
 
@@ -175,7 +175,7 @@ Both blocks pass DRC on the kit's full deck with the density rules, LVS and extr
      - 0
      - every sample
      - met
-   * - wrong_matches_fast_hot (0), 40 samples at ff, 1.08 V, 85 C
+   * - wrong_matches_fast_hot (0), 40 samples at ff, 1.08 V, 85 C, outside CI
      - 0
      - every sample
      - met
@@ -199,7 +199,7 @@ Both blocks pass DRC on the kit's full deck with the density rules, LVS and extr
      - 0.783
      - ss, sample 20, 6 of 40 samples at ss over the limit (tt at most 0.715, ff 0.710)
      - missed at ss, tt and ff
-   * - iml_ratio_three_mc (0.75), 40 samples at tt and ff with three matching and three k = 1 words
+   * - iml_ratio_three_mc (0.75), 40 samples at tt and ff with three matching and three k = 1 words, outside CI
      - 0.706
      - tt, sample 37, no sample over the limit (ff at most 0.692)
      - met by these samples
@@ -235,6 +235,8 @@ A k = 1 word whose SP comes close to the feedback onset keeps drawing its source
 The sense time is the slowest at ss and 1.08 V, where the MLSA's output inverter, with a PMOS of 0.74 um and an NMOS of 1.5 um, drives MLSO and MLOFF and their load. There the grid meets the limit by 15 ps, and 17 of the 40 samples miss it. Samples in which the dummy word trails the slowest matching word by longer keep the mismatching lines on I_BIAS for longer, and 6 of the 40 at ss read a current ratio above 0.75. The energy row is out of reach, as the MLSA design study found beside the drawn array. The latch's set input is ratioed: its NMOS works against SRCOFF's PMOS until SRCOFF rises, and again while MLOFF stays high after EN falls. Both blocks draw that current from VDDSA, and it counts in the energy of each. The idle row counts the bank's steady currents, the 20 uA that the reference pins draw and the replica's feed, which flow whenever PD is low. The sources themselves are off between searches, so the block idles at its bias current and not at the 90 uA of sources left on. Hold PD high between bursts of searches if the idle current matters, and wait out the hold-off after PD falls.
 
 The search bench also fails a run in which SP of a k = 16 word or of the dummy word rises above 300 mV in the first 200 ps, or VBIAS moves by more than 5 mV during the search. No run of the sign-off does. SP peaks at 23.1 mV and VBIAS moves by at most 2.84 mV.
+
+The rows wrong_matches_fast_hot and iml_ratio_three_mc take 120 searches, more than CI can run beside the specification's rows, so they stand in ``signoff/tcam_extra.toml``, which adds them to ``signoff/tcam.toml``. ``make crossings`` and ``make three_word`` run them and print their verdicts. The rows t_search_slow and wrong_matches_slow hold the grid's point at ss, 1.08 V, 85 C alone. The sign-off shares their run with the grid, and the M2 faults run only that point.
 
 Every missed row is listed in ``signoff/pending`` with its figure.
 

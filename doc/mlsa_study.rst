@@ -164,7 +164,7 @@ Study netlist
 
 The wire of each cell is a lumped model, 2.08 fF and 1.98 Ohm on the match line and 1.6 fF on each search line. The match line is taken as 4.5 um of minimum-width Metal2 per cell, with a Metal2 neighbour at minimum spacing on each side, which is the planned cell width. ``tools/wire_capacitance.tcl`` draws that wire in Magic and extracts it with the kit's rules, and gets 0.462 fF per um (``wire.txt``). The resistance is the kit's 88 mOhm per square of Metal2. A search line is taken as 3.5 um of the same wire per cell.
 
-The search benches store the short pattern set of ``tests/cases/search_short.pattern`` with ``.ic`` on the storage nodes. It holds two words at k = 0 (one all X), two at k = 1 with the mismatch in the column nearest and farthest from the MLSA, two at k = 2 and two at k = 16. ``tools/pattern_stimulus.tcl`` turns a pattern into the bench's key sources, ``.ic`` lines and expected match vector.
+The search benches store the short pattern set of ``tests/cases/search_short.pattern`` with switches that hold the storage nodes until 30 ps into the run. It holds two words at k = 0 (one all X), two at k = 1 with the mismatch in the column nearest and farthest from the MLSA, two at k = 2 and two at k = 16. ``tools/pattern_stimulus.tcl`` turns a pattern into the bench's key sources, store switches and expected match vector.
 
 Load of the drawn array
 -----------------------

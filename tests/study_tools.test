@@ -165,23 +165,22 @@ proc study::vector {text name} {
     return [dict get $found $name]
 }
 
-# Read the levels of one cell's four nodes from its .ic line
-# Returns the levels as written, {vdd} braces kept, in the order d0 d0b d1 d1b.
+# Read the levels of one cell's four nodes from its store switches
+# Returns {vdd} for a node switched to STORE_HIGH and 0 for STORE_LOW, in the order d0 d0b d1 d1b.
 proc study::levels {text cell} {
     variable nodes
-    set pattern "^\\.ic v\\([string map {. \\.} $cell]\\.d0\\)="
-    set lines [regexp -all -inline -line -- "$pattern.*\$" $text]
-    if {[llength $lines] != 1} {
-        error "[llength $lines] .ic lines for cell $cell"
-    }
-    set line [lindex $lines 0]
     set result {}
     foreach node $nodes {
         set name [string map {. \\.} $cell.$node]
-        if {![regexp -- "\\mv\\($name\\)=(\\S+)" $line -> level]} {
-            error "no level for $cell.$node in {$line}"
+        set lines [regexp -all -inline -line -- "^Sstore\\d+ $name \\S+ STORE_HOLD 0 store_switch\$" $text]
+        if {[llength $lines] != 1} {
+            error "[llength $lines] store switches for $cell.$node"
         }
-        lappend result $level
+        switch -- [lindex [lindex $lines 0] 2] {
+            STORE_HIGH {lappend result {{vdd}}}
+            STORE_LOW {lappend result 0}
+            default {error "no rail for $cell.$node in {[lindex $lines 0]}"}
+        }
     }
     return [join $result " "]
 }
@@ -262,7 +261,9 @@ proc study::run_ngspice {deck} {
 
 # Build a deck of ideal capacitors around an include
 # Each instance holds words xw0 to xw7 of cells x0 onwards, each cell a capacitor on d0, d0b, d1 and d1b.
-proc study::capacitor_deck {name include instances columns} {
+# The nodes of instances are printed, and those of placed are drawn, the same unless placed is given.
+# The capacitors are 1 pF, so that the open switches' 1 Tohm to the rails moves them by less than a nanovolt.
+proc study::capacitor_deck {name include instances columns {placed {}}} {
     variable rundir
     variable vdd
     variable nodes
@@ -271,7 +272,7 @@ proc study::capacitor_deck {name include instances columns} {
     # Draw the cell, the word and the block
     lappend lines ".subckt cell vss"
     foreach node $nodes {
-        lappend lines "C$node $node vss 1f"
+        lappend lines "C$node $node vss 1p"
     }
     lappend lines ".ends" ".subckt word vss"
     for {set column 0} {$column < $columns} {incr column} {
@@ -282,7 +283,10 @@ proc study::capacitor_deck {name include instances columns} {
         lappend lines "xw$word vss word"
     }
     lappend lines ".ends"
-    foreach instance $instances {
+    if {[llength $placed] == 0} {
+        set placed $instances
+    }
+    foreach instance $placed {
         lappend lines "$instance 0 block"
     }
     lappend lines ".include $include"
@@ -519,30 +523,20 @@ foreach {number name} {13 block_af.inc 14 block_cr.inc 15 block_cr_ref.inc} {
 
 test study-1.16 {the array form names the array's storage nodes of word 3, column 3 as in the schematic} -body {
     set text [study::generate stimulus_columns.pattern xa/array]
-    list [regexp -line {^\.ic v\(xa\.xw3c3\.d0\)=\S+ v\(xa\.xw3c3\.d0b\)=\S+ v\(xa\.xw3c3\.d1\)=\S+ v\(xa\.xw3c3\.d1b\)=\S+$} $text] \
+    list [lmap node {d0 d0b d1 d1b} {regexp -line "^Sstore\\d+ xa\\.xw3c3\\.$node " $text}] \
         [regexp {xa\.xw3\.x3|xa/array|xw3c3_} $text]
-} -result {1 0}
+} -result {{1 1 1 1} 0}
 
 test study-1.16a {the array form takes a path into a block: the array xa of xdut} -body {
     set text [study::generate stimulus_columns.pattern xdut.xa/array]
-    list [regexp -line {^\.ic v\(xdut\.xa\.xw3c3\.d0\)=\S+ v\(xdut\.xa\.xw3c3\.d0b\)=\S+ v\(xdut\.xa\.xw3c3\.d1\)=\S+ v\(xdut\.xa\.xw3c3\.d1b\)=\S+$} $text] \
-        [llength [regexp -all -inline -line {^\.ic v\(xdut\.xa\.xw\d+c\d+\.d0\).*$} $text]] \
+    list [lmap node {d0 d0b d1 d1b} {regexp -line "^Sstore\\d+ xdut\\.xa\\.xw3c3\\.$node " $text}] \
+        [llength [regexp -all -inline -line {^Sstore\d+ xdut\.xa\.xw\d+c\d+\.d0 .*$} $text]] \
         [regexp -line {^\* Store the words of xdut\.xa$} $text]
-} -result {1 32 1}
+} -result {{1 1 1 1} 32 1}
 
 test study-1.17 {the array form keeps each bit's levels: a stored 1 in word 0, column 0 and a stored 0 in column 2} -body {
     set text [study::generate stimulus_columns.pattern xa/array]
-    set found {}
-    foreach cell {xw0c0 xw0c2} {
-        set line [lsearch -inline [split $text \n] ".ic v(xa.${cell}.d0)=*"]
-        set levels {}
-        foreach node {d0 d0b d1 d1b} {
-            regexp [format {v\(xa\.%s\.%s\)=(\S+)} $cell $node] $line -> level
-            lappend levels $level
-        }
-        lappend found [join $levels]
-    }
-    set found
+    lmap cell {xw0c0 xw0c2} {study::levels $text xa.$cell}
 } -result {{{vdd} 0 0 {vdd}} {0 {vdd} {vdd} 0}}
 
 test study-1.18 {the active block places nine mlsa_af, one bias_bank, one latch and one array on shared nets} -body {
@@ -613,20 +607,20 @@ test study-2.8 {control block composes the four vectors once each, inside .contr
 
 # Stored levels and key sources
 
-test study-2.9 {.ic levels of a stored 1 (word 0, column 0): d0 vdd, d0b 0, d1 0, d1b vdd} -body {
+test study-2.9 {stored levels of a 1 (word 0, column 0): d0 vdd, d0b 0, d1 0, d1b vdd} -body {
     study::levels [study::generate stimulus_columns.pattern xdut] xdut.xw0.x0
 } -result {{vdd} 0 0 {vdd}}
 
-test study-2.10 {.ic levels of a stored 0 (word 0, column 2): d0 0, d0b vdd, d1 vdd, d1b 0} -body {
+test study-2.10 {stored levels of a 0 (word 0, column 2): d0 0, d0b vdd, d1 vdd, d1b 0} -body {
     study::levels [study::generate stimulus_columns.pattern xdut] xdut.xw0.x2
 } -result {0 {vdd} {vdd} 0}
 
-test study-2.11 {.ic levels of a stored X (word 1, column 0): d0 0 and d1 0} -body {
+test study-2.11 {stored levels of an X (word 1, column 0): d0 0 and d1 0} -body {
     study::levels [study::generate stimulus_columns.pattern xdut] xdut.xw1.x0
 } -result {0 {vdd} 0 {vdd}}
 
-# Check all 64 cells against their bits and count the .ic lines
-test study-2.12 {every cell of both instances has one .ic line with its bit's levels} -body {
+# Check all 64 cells against their bits and count the store switches
+test study-2.12 {every node of both instances has one store switch to its bit's level} -body {
     set text [study::generate stimulus_columns.pattern xdut xref]
     lassign [study::pattern_bits stimulus_columns.pattern] key words
     set problems {}
@@ -644,8 +638,8 @@ test study-2.12 {every cell of both instances has one .ic line with its bit's le
             incr word
         }
     }
-    list [llength [regexp -all -inline -line {^\.ic .*$} $text]] $problems
-} -result {64 {}}
+    list [llength [regexp -all -inline -line {^Sstore\d+ .*$} $text]] $problems
+} -result {256 {}}
 
 test study-2.13 {key bits 1 give a rising PWL source and 0 a constant 0, one source per column} -body {
     set text [study::generate stimulus_columns.pattern xdut]
@@ -733,7 +727,7 @@ test study-4.1 {ngspice is on PATH (missing ngspice fails, never skips)} -body {
     expr {[auto_execok ngspice] ne ""}
 } -result 1
 
-test study-4.2 {under ngspice the .ic lines set all 256 nodes of xdut and xref, held through a short tran} -body {
+test study-4.2 {under ngspice the store switches set all 256 nodes of xdut and xref, held through a short tran} -body {
     set out [study::ideal_run]
     set warnings [regexp -all -inline -line {^Warning.*$} $out]
     list [study::check_nodes [study::printed_nodes $out] stimulus_columns.pattern {xdut xref}] $warnings
@@ -757,15 +751,17 @@ test study-4.4 {under ngspice the composed vectors print as the pattern gives th
     }
 } -result {{1 1 0 0 0 0 0 1} {0 1 7} {2 3} -1}
 
-# Name the instance xother, so the include's xref nodes do not exist
+# Place xdut alone, so the include's xref nodes do not exist
 # Show that a misnamed instance cannot pass unseen, so a clean run in 4.2 means the names matched.
-# Whether ngspice then stops depends on the level's form ({vdd} stops it, 1.2 does not), so only the warning is judged.
-test study-4.5 {an include for xref on a circuit with xother makes ngspice warn of the missing node} -body {
+# A switch whose node reaches no cell leaves that node on its rail, which ends at half the supply.
+test study-4.5 {an include for xref on a circuit without xref leaves the xref nodes at half the supply} -body {
     study::generate stimulus_columns.pattern xdut xref
     set include [file join $study::rundir stimulus_columns.inc]
-    lassign [study::attempt [study::capacitor_deck misnamed $include {xdut xother} 4]] status out
-    regexp -line {^Warning : IC on non-existent node - xref\.xw0\.x0\.d0\M} $out
-} -result 1
+    set out [study::run_ngspice [study::capacitor_deck misnamed $include {xdut xref} 4 {xdut}]]
+    set printed [study::printed_nodes $out]
+    set level [dict get $printed xref.xw0.x0.d0 end]
+    list [study::check_nodes $printed stimulus_columns.pattern {xdut}] [expr {abs($level - $study::vdd/2) < 1e-6}]
+} -result {ok 1}
 
 # Report and exit
 set failed $::tcltest::numTests(Failed)

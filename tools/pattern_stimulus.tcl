@@ -2,7 +2,7 @@
 # Search pattern to testbench stimulus
 
 # Usage: pattern_stimulus.tcl ?-fixed-key? PATTERN OUTPUT INSTANCE...
-# Writes the key sources, the .ic lines that store every word in each instance,
+# Writes the key sources, the switches that store every word in each instance,
 # and a control block that names the expected match vector and the words of each case.
 # An instance is the path of a block of study word rows, whose storage nodes are
 # PATH.xwWORD.xCOLUMN.NODE. An instance written as PATH/array is a tcam_array at PATH, for
@@ -92,8 +92,19 @@ foreach bit [split $key ""] {
     incr column
 }
 
+# Hold the storage nodes until 30 ps into the run
+# Switches to two rails stand in for .ic, whose cost in ngspice's operating point grows with
+# the number of held nodes times the size of the circuit. They open before the key moves, and
+# then both rails go to half the supply, so a node whose name reaches no cell reads VDD/2.
+append text "\n* Hold the stored levels until 30 ps into the run\n"
+append text "Vstore_high STORE_HIGH 0 PWL(0 {vdd} 30p {vdd} 40p {vdd/2})\n"
+append text "Vstore_low STORE_LOW 0 PWL(0 0 30p 0 40p {vdd/2})\n"
+append text "Vstore_hold STORE_HOLD 0 PWL(0 1 20p 1 30p 0)\n"
+append text ".model store_switch sw vt=0.5 vh=0.1 ron=10 roff=1e12\n"
+
 # Store the words
 # A stored 1 is D0 = 1 and D1 = 0, a 0 is D0 = 0 and D1 = 1, an X is both 0.
+set switch 0
 foreach instance $instances {
     append text "\n* Store the words of [lindex [split $instance /] 0]\n"
     set word 0
@@ -109,11 +120,11 @@ foreach instance $instances {
             if {[regexp {^(.+)/array$} $instance -> path]} {
                 set cell "$path.xw${word}c$column."
             }
-            append text ".ic"
             foreach node {d0 d0b d1 d1b} level $levels {
-                append text " v($cell$node)=[string map {high "\{vdd\}"} $level]"
+                set rail [string map {high STORE_HIGH 0 STORE_LOW} $level]
+                append text "Sstore$switch $cell$node $rail STORE_HOLD 0 store_switch\n"
+                incr switch
             }
-            append text "\n"
             incr column
         }
         incr word

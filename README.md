@@ -90,11 +90,12 @@ The hand estimate of the mirror's sigma over mean at tt, 0.008, taken from a 1:1
 
 ## Core blocks
 
-`glomatch::block::active` and `glomatch::block::conventional` tile the bias bank, the MLSA column, the source shut-off latch and the array into `tcam8x16` and `tcam8x16_cr`, and `glomatch::block::fill` fills each to the kit's densities as a finished tile. `doc/block.rst` is their guide, with the floorplan, the pins, the probe labels, the operation and the figures of the sign-off run. `signoff/tcam.toml` checks both blocks in DRC with density, LVS and extraction, and runs the block's benches on the extracted netlists: the search with wrong matches, sense time and current ratio over the grid and 40 samples at each corner, the search over 40 samples at ff, 1.08 V, 85 C, the search at ff with one k = 1 word fed 42 mV above the supply, the energy against the reference block, the standby current, the idle current and the search right after the wake-up hold-off.
+`glomatch::block::active` and `glomatch::block::conventional` tile the bias bank, the MLSA column, the source shut-off latch and the array into `tcam8x16` and `tcam8x16_cr`, and `glomatch::block::fill` fills each to the kit's densities as a finished tile. `doc/block.rst` is their guide, with the floorplan, the pins, the probe labels, the operation and the figures of the sign-off run. `signoff/tcam.toml` checks both blocks in DRC with density, LVS and extraction, and runs the block's benches on the extracted netlists: the search with wrong matches, sense time and current ratio over the grid and 40 samples at each corner, the search at ff with one k = 1 word fed 42 mV above the supply, the energy against the reference block, the standby current, the idle current and the search right after the wake-up hold-off. `signoff/tcam_extra.toml` adds two rows that CI does not run, the search over 40 samples at ff, 1.08 V, 85 C and the three-word search pattern over 40 samples at tt and ff, which `make crossings` and `make three_word` judge.
 
 ```
 make cost         # one search of the extracted block at tt on one core, written to doc/reports/block_cost.txt
 make crossings    # the block's search bench at slow-cold and fast-hot at 1.08 V, 40 samples each, outside CI
+make three_word   # the three-word search pattern over 40 samples at tt and ff, outside CI
 ```
 
 ## MLSA design study
