@@ -243,6 +243,8 @@ Every missed row is listed in ``signoff/pending`` with its figure.
 Faults
 ------
 
+The results below come from the clean-clone CI run of commit c13f6c7.
+
 .. list-table::
    :header-rows: 1
 
@@ -264,16 +266,18 @@ Faults
      - caught
    * - m2_resistive
      - M2 of every active MLSA 0.5 um wide and 0.52 um long
-     - spec:wrong_matches
-     - caught
+     - spec:wrong_matches_slow
+     - caught, 10 wrong outputs
    * - m2_widened
      - M2 of every active MLSA 8 um wide in eight fingers
-     - spec:t_search
-     - caught, t_search reads up to 1.800 ns
+     - spec:t_search_slow
+     - caught, t_search_slow reads 1.801 ns
 
 The patches change the MLSA's device table and its schematic alike, so both faulty blocks pass DRC and LVS, and only the rows can catch them.
 
 Cost
 ----
 
-A search of the extracted block runs 8 ns with a step cap of 40 ps, which stays within 4 ps of a 20 ps cap in t_ml0 at tt, ss and ff, and skips ngspice's plain Newton start of the operating point, which never converges on the block. ``make cost`` times one search at tt, 1.2 V, 27 C on one core and writes ``doc/reports/block_cost.txt``. It took 40.1 CPU seconds, with the extraction of both blocks that ``signoff sim`` runs first, against the 40 CPU seconds that the CI budget allows a search.
+A search of the extracted block runs 5.2 ns with a step cap of 40 ps, which stays within 4 ps of a 20 ps cap in t_ml0 at tt, ss and ff. It solves with KLU and skips ngspice's plain Newton start of the operating point, which never converges on the block. Switches hold the stored words through the operating point, because ``.ic`` on the 512 storage nodes cost about 15 CPU s of each search's operating point and most of each energy run. ``make cost`` times one search at tt, 1.2 V, 27 C on one core and writes ``doc/reports/block_cost.txt``. It took 60.9 CPU seconds, with the extraction of both blocks that ``signoff sim`` runs first, against the 40 CPU seconds that the CI budget allows a search.
+
+The clean-clone CI run of commit c13f6c7 took 38 minutes on eight cores and 238 CPU minutes. Its 132 searches took 51 s each and its 15 energy runs 252 s each, with eight runs side by side. On two cores the run would take about two hours, which ``signoff/pending`` records.

@@ -412,7 +412,8 @@ Findings
      - Sources and SP stayed live up to 343 ps after MLOFF at ff.
      - high, a wrong match
      - RST rises one gate after the latch sets.
-     - ``wrong_matches_offset`` and ``wrong_matches_fast_hot``.
+     - ``wrong_matches_offset``, and ``wrong_matches_fast_hot`` outside CI
+       (``make crossings``).
 
    * - 28, a gate on MLSO and MLOFF
      - One sg13g2_inv_1 input on each output raised I_ML1/I_ML0 to 0.765
@@ -425,7 +426,7 @@ Findings
      - Three matching and three k = 1 words read 0.706 at tt, 0.692 at ff.
      - high, samples hide a miss
      - Open after three attempts, all with a failing fast-hot sample.
-     - Row ``iml_ratio_three_mc``.
+     - Row ``iml_ratio_three_mc``, outside CI (``make three_word``).
 
 Points raised and not taken as faults
 -------------------------------------
