@@ -150,8 +150,13 @@ crossings: $(BLOCKS)
 # This is the row iml_ratio_three_mc of signoff/tcam_extra.toml, outside CI. About 10 minutes of eight cores.
 three_word: $(BLOCKS)
 	@mkdir -p doc/reports
-	-$(EXTRA) search_three --corner tt --samples 40 --out build/three_word/tt > doc/reports/block_three_word_tt.txt
-	-$(EXTRA) search_three --corner ff --samples 40 --out build/three_word/ff > doc/reports/block_three_word_ff.txt
+	-@for corner in tt ff; do \
+	  { echo "Three-word search pattern at $$corner"; echo; \
+	    echo "Written by make three_word at commit $$(git rev-parse --short HEAD) from"; \
+	    echo "$(EXTRA) search_three --corner $$corner --samples 40 --out build/three_word/$$corner"; echo; \
+	    $(EXTRA) search_three --corner $$corner --samples 40 --out build/three_word/$$corner; \
+	  } > doc/reports/block_three_word_$$corner.txt; \
+	done
 
 clean:
 	rm -rf build

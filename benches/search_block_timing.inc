@@ -9,5 +9,5 @@ Ven EN 0 PWL(0 0 650p 0 700p {vdd} 5n {vdd} 5.05n 0)
 * Cap the step at 40 ps for the whole run
 * ngspice 45 keeps one cap through a transient, and a second transient or a source of
 * breakpoints costs more than the finer cap in the hold. 40 ps reads t_ml0 at most 4 ps later
-* than 20 ps on the extracted block at tt, ss and ff, for about three quarters of the time points.
+* than 20 ps on the extracted block at tt, ss and ff.
 .csparam search_stop=5.2n search_max_step=40p
