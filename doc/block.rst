@@ -228,7 +228,7 @@ Both blocks pass DRC on the kit's full deck with the density rules, LVS and extr
      - ss, 1.08 V, 85 C
      - met
 
-I_ML1 and I_ML0 are the currents through RS, each averaged from EN rising to MLOFF rising. The row iml_ratio_three_mc runs the search bench with words 0, 5 and 6 matching (no X, four X and all X) and words 1, 2 and 7 at k = 1 (columns 15, 0 and 3), so that the ratio compares three lines of each kind. Its figure comes from ``signoff sim signoff/tcam.toml search_three`` on the block of commit d5db54c, whose MLSA is that of the sign-off run. At tt and ff MLOFF follows the slowest matching word closely, so a matching line has drawn only part of its charge on I_FB when the window ends. The 40 samples of each row meet the limit at tt and ff, but other draws are not ruled out there, so take the current ratio as missed at tt and ff as well as at ss. ``signoff/pending`` gives the best figures that the block has reached.
+I_ML1 and I_ML0 are the currents through RS, each averaged from EN rising to MLOFF rising. The row iml_ratio_three_mc runs the search bench with words 0, 5 and 6 matching (no X, four X and all X) and words 1, 2 and 7 at k = 1 (columns 15, 0 and 3), so that the ratio compares three lines of each kind. Its figures come from ``make three_word`` at commit bb4b2eb, whose reports are ``doc/reports/block_three_word_tt.txt`` and ``block_three_word_ff.txt``. At tt and ff MLOFF follows the slowest matching word closely, so a matching line has drawn only part of its charge on I_FB when the window ends. The 40 samples of each row meet the limit at tt and ff, but other draws are not ruled out there, so take the current ratio as missed at tt and ff as well as at ss. ``signoff/pending`` gives the best figures that the block has reached.
 
 A k = 1 word whose SP comes close to the feedback onset keeps drawing its sources until the latch acts on MLOFF, and its FB keeps falling meanwhile. Two rows hold such words. The offset row feeds word 3, a k = 1 word, 42 mV above the supply at ff, 1.32 V, 0 C, which puts its SP at 523 mV when MLOFF rises, 77 mV below the onset, and reads no wrong output. The fast-hot row runs 40 samples at ff, 1.08 V, 85 C, where the k = 1 lines come closest to the onset, and reads no wrong output. Its closest k = 1 line stays 103 mV below the onset when MLOFF rises (sample 39). That margin is set by these 40 draws. Layouts that change the device order draw differently, and two such blocks each read two wrong words in one of the 40 samples there, also with this block's MLSA sizes edited back into their netlists.
 
