@@ -1,13 +1,13 @@
 * Block search timing
 
-* Raise SLEN at 100 ps and EN at 650 ps, hold EN until 5 ns, and end the run at 5.2 ns.
+* Raise SLEN at 100 ps and EN at 650 ps, hold EN until 8 ns, and end the run at 8.2 ns.
 * SLEN is high 0.5 ns before EN starts to rise, so that the search lines have settled. MLOFF
-* comes at most about 2 ns after EN at ss, so EN stays high at least 2 ns after it.
+* comes about 2 ns after EN at ss, so EN stays high at least 5 ns after it.
 Vslen SLEN 0 PWL(0 0 100p 0 150p {vdd})
-Ven EN 0 PWL(0 0 650p 0 700p {vdd} 5n {vdd} 5.05n 0)
+Ven EN 0 PWL(0 0 650p 0 700p {vdd} 8n {vdd} 8.05n 0)
 
 * Cap the step at 40 ps for the whole run
 * ngspice 45 keeps one cap through a transient, and a second transient or a source of
 * breakpoints costs more than the finer cap in the hold. 40 ps reads t_ml0 at most 4 ps later
-* than 20 ps on the extracted block at tt, ss and ff.
-.csparam search_stop=5.2n search_max_step=40p
+* than 20 ps on the extracted block at tt, ss and ff, for about three quarters of the time points.
+.csparam search_stop=8.2n search_max_step=40p

@@ -156,7 +156,7 @@ Keep to the operating rules of the MLSA column and the bias bank. EN stays low w
 Results
 -------
 
-The figures in this section come from ``signoff run signoff/tcam.toml`` at commit 7d31fcd, whose output is the report ``doc/reports/tcam_signoff.txt`` and whose table is ``doc/reports/tcam_spec_table.md``, unless a row names another run. Every figure is measured on the extracted netlists of both blocks, with each of MLSO0 to MLSO7 and MLOFF driving one sg13g2_inv_1 input, and the figures hold under that load. The search bench raises SLEN 0.5 ns before EN. The search bench raises EN in 50 ps at the pin. ``t_search`` holds only for an EN edge about that fast, as from sg13g2_buf_16, and a slower edge lengthens it. It keeps EN high for 4.3 ns, at least 2 ns past MLOFF, and reads MLSO 200 ps after MLOFF and again 100 ps before EN falls. The grid is every combination of 1.08 V and 1.32 V with 0 C and 85 C at tt, ss and ff, and the samples are 40 fixed-seed mismatch samples at each corner's own supply and temperature.
+The figures in this section come from ``signoff run signoff/tcam.toml`` at commit 7d31fcd, whose output is the report ``doc/reports/tcam_signoff.txt`` and whose table is ``doc/reports/tcam_spec_table.md``, unless a row names another run. Every figure is measured on the extracted netlists of both blocks, with each of MLSO0 to MLSO7 and MLOFF driving one sg13g2_inv_1 input, and the figures hold under that load. The search bench raises SLEN 0.5 ns before EN. The search bench raises EN in 50 ps at the pin. ``t_search`` holds only for an EN edge about that fast, as from sg13g2_buf_16, and a slower edge lengthens it. It keeps EN high for 7.3 ns, at least 5 ns past MLOFF, and reads MLSO 200 ps after MLOFF and again 100 ps before EN falls. The grid is every combination of 1.08 V and 1.32 V with 0 C and 85 C at tt, ss and ff, and the samples are 40 fixed-seed mismatch samples at each corner's own supply and temperature.
 
 Both blocks pass DRC on the kit's full deck with the density rules, LVS and extraction.
 
@@ -278,6 +278,6 @@ The patches change the MLSA's device table and its schematic alike, so both faul
 Cost
 ----
 
-A search of the extracted block runs 5.2 ns with a step cap of 40 ps, which stays within 4 ps of a 20 ps cap in t_ml0 at tt, ss and ff. It solves with KLU and skips ngspice's plain Newton start of the operating point, which never converges on the block. Switches hold the stored words through the operating point, because ``.ic`` on the 512 storage nodes cost about 15 CPU s of each search's operating point and most of each energy run. ``make cost`` times one search at tt, 1.2 V, 27 C on one core and writes ``doc/reports/block_cost.txt``. It took 60.9 CPU seconds, with the extraction of both blocks that ``signoff sim`` runs first, against the 40 CPU seconds that the CI budget allows a search.
+A search of the extracted block runs 8.2 ns with a step cap of 40 ps, which stays within 4 ps of a 20 ps cap in t_ml0 at tt, ss and ff. It solves with KLU and skips ngspice's plain Newton start of the operating point, which never converges on the block. Switches hold the stored words through the operating point, because ``.ic`` on the 512 storage nodes cost about 15 CPU s of each search's operating point and most of each energy run. ``make cost`` times one search at tt, 1.2 V, 27 C on one core and writes ``doc/reports/block_cost.txt``. It took 60.9 CPU seconds, with the extraction of both blocks that ``signoff sim`` runs first, against the 40 CPU seconds that the CI budget allows a search.
 
 The clean-clone CI run of commit c13f6c7 took 38 minutes on eight cores and 238 CPU minutes. Its 132 searches took 51 s each and its 15 energy runs 252 s each, with eight runs side by side. On two cores the run would take about two hours, which ``signoff/pending`` records.

@@ -927,16 +927,16 @@ test meter-6.4 {a zero step cap fails with no figure} -body {
     meter::failure zero_step $parts $meter::figures
 } -result {1 1 {}}
 
-# Expect the run to go through 5.2 ns, as the block's timing sets, and EN to fall from 4.05 ns
-test meter-6.5 {EN falling 2.05 ns after MLOFF holds long enough} -body {
-    set parts [meter::hold_parts 2050]
-    dict set parts timing {5.2n 40p}
+# Expect the run to go through 8.2 ns, as the block's timing sets, and EN to fall at 7.3 ns
+test meter-6.5 {EN falling 5.05 ns after MLOFF holds long enough} -body {
+    set parts [meter::hold_parts 5050]
+    dict set parts timing {8.2n 40p}
     meter::check [meter::measure hold_above $parts] {wrong_matches 0}
 } -result ok
 
-test meter-6.6 {EN falling 1.95 ns after MLOFF fails after printing the figures} -body {
-    set parts [meter::hold_parts 1950]
-    dict set parts timing {5.2n 40p}
+test meter-6.6 {EN falling 4.95 ns after MLOFF fails after printing the figures} -body {
+    set parts [meter::hold_parts 4950]
+    dict set parts timing {8.2n 40p}
     meter::failure hold_below $parts {wrong_matches t_ml0_ns}
 } -result {1 1 {wrong_matches t_ml0_ns}}
 
@@ -1008,10 +1008,10 @@ test meter-7.2 {the block bench probes xdut and holds SP to 300 mV and VBIAS to 
     regexp -all -inline -line {^set\s+\S+\s*=.*$} $text
 } -result {{set probe_path = "xdut."} {set sp_peak_limit_mv = 300} {set vbias_kick_limit_mv = 5}}
 
-test meter-7.3 {the block's timing raises EN 0.5 ns after SLEN is high, holds EN to 5 ns and runs 5.2 ns at a 40 ps cap} -body {
+test meter-7.3 {the block's timing raises EN 0.5 ns after SLEN is high, holds EN to 8 ns and runs 8.2 ns at a 40 ps cap} -body {
     set text [meter::slurp [file join $meter::root benches search_block_timing.inc]]
     list [regexp -all -inline -line {^V(?:slen|en) .*$} $text] [regexp -all -inline -line {^\.csparam .*$} $text]
-} -result {{{Vslen SLEN 0 PWL(0 0 100p 0 150p {vdd})} {Ven EN 0 PWL(0 0 650p 0 700p {vdd} 5n {vdd} 5.05n 0)}} {{.csparam search_stop=5.2n search_max_step=40p}}}
+} -result {{{Vslen SLEN 0 PWL(0 0 100p 0 150p {vdd})} {Ven EN 0 PWL(0 0 650p 0 700p {vdd} 8n {vdd} 8.05n 0)}} {{.csparam search_stop=8.2n search_max_step=40p}}}
 
 test meter-7.4 {the block decks run the shared body after their pattern, with word 3 at the supply or 42 mV above it} -body {
     set found {}
