@@ -278,6 +278,6 @@ The patches change the MLSA's device table and its schematic alike, so both faul
 Cost
 ----
 
-A search of the extracted block runs 8.2 ns with a step cap of 40 ps, which stays within 4 ps of a 20 ps cap in t_ml0 at tt, ss and ff. It solves with KLU and skips ngspice's plain Newton start of the operating point, which never converges on the block. Switches hold the stored words through the operating point, because ``.ic`` on the 512 storage nodes cost about 15 CPU s of each search's operating point and most of each energy run. ``make cost`` times one search at tt, 1.2 V, 27 C on one core and writes ``doc/reports/block_cost.txt``. It took 69.9 CPU seconds, with the extraction of both blocks that ``signoff sim`` runs first, against the 40 CPU seconds that the CI budget allows a search.
+A search of the extracted block runs 8.2 ns with a step cap of 40 ps, which stays within 4 ps of a 20 ps cap in t_ml0 at tt, ss and ff. It solves with KLU and skips ngspice's plain Newton start of the operating point, which never converges on the block. Switches hold the stored words through the operating point, because ``.ic`` on the 512 storage nodes cost about 15 CPU s of each search's operating point and most of each energy run. ``make cost`` times one search at tt, 1.2 V, 27 C on one core and writes ``doc/reports/block_cost.txt``. It took 66.6 CPU seconds, with the extraction of both blocks that ``signoff sim`` runs first, against the 40 CPU seconds that the CI budget allows a search.
 
 The clean-clone CI run of commit c13f6c7, whose searches held EN 2 ns past MLOFF, took 38 minutes on eight cores and 238 CPU minutes. Its 132 searches took 51 s each and its 15 energy runs 252 s each, with eight runs side by side. On two cores the run would take about two hours, which ``signoff/pending`` records.
